@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/phegainram.toml
+BENCH ?= function
+CORNER ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
+PATTERNS := $(filter-out tests/cases/vectors_%,$(wildcard tests/cases/*.pattern))
+VECTORS := $(patsubst tests/cases/%.pattern,build/vectors/%.spice,$(PATTERNS))
+MACRO := spice/column.spice spice/phegainram.spice
+
+.PHONY: all netlists benches sim signoff tests check characterise clean
+
+all: netlists benches
+
+benches: $(VECTORS) build/soa/phegainram.spice
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
+	@test -s $@
+
+build/vectors/%.spice: tests/cases/%.pattern scripts/vectors.tcl
+	tclsh scripts/vectors.tcl $< build/vectors
+
+build/soa/phegainram.spice: scripts/soa.tcl bench/harness.spice $(MACRO) $(NETLISTS)
+	@mkdir -p build/soa
+	tclsh scripts/soa.tcl $@ bench/harness.spice bench/harness.spice $(MACRO) $(NETLISTS)
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+tests: all
+	tclsh scripts/tests.tcl
+
+# Tests, then the whole sign-off on every configuration, the pending list and bench times
+check: tests
+	tclsh scripts/check.tcl
+
+characterise: netlists
+	tclsh scripts/characterise.tcl
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,47 @@
+access: read access from CLK at the pin to the slowest DOUT bit, both data values
+.include $ROOT/bench/harness.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/phegainram.spice
+.include $ROOT/build/vectors/access.spice
+.save v(clk) v(vdd) v(vneg) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
++ v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
++ v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
+
+.control
+tran 0.5n $&t_stop
+.endc
+
+.include $ROOT/build/vectors/access.checks.spice
+
+.control
+* The first read only sets DOUT to 0. The second raises every bit, the third lowers it.
+let sample = read_edges[1]
+meas tran level find v(vdd) at=$&sample
+let half = level / 2
+let slowest = 0
+let index = 1
+while index lt 3
+  let edge = read_edges[index] - 2e-9
+  let window = read_edges[index] + 8e-9
+  meas tran t_clock when v(clk)=$&half rise=1 from=$&edge to=$&window
+  let bit = 0
+  while bit lt 16
+    if index eq 1
+      meas tran t_data when v(dout$&bit)=$&half rise=1 from=$&t_clock to=$&window
+    else
+      meas tran t_data when v(dout$&bit)=$&half fall=1 from=$&t_clock to=$&window
+    end
+    if t_data - t_clock gt slowest
+      let slowest = t_data - t_clock
+    end
+    let bit = bit + 1
+  end
+  let index = index + 1
+end
+let t_access_ns = slowest * 1e9
+echo "errors = $&dout_errors"
+echo "t_access_ns = $&t_access_ns"
+.endc
+.end

@@ -1,0 +1,70 @@
+* HOST SUPPLIES
+* Every supply rises together from 10 ns to 30 ns. Power-up with VDD absent is shown on the
+* vlow_switch and wwl_driver blocks alone, since the whole array ran past 30 minutes through that state.
+.subckt host_supply source pin
+rpackage source package_a 0.5
+lpackage package_a package_b 1n
+chost package_b 0 200p
+rgrid package_b pin 1
+.ends host_supply
+
+vsupply_vdd vdd_source 0 pwl(0 0 10n 0 30n {vdd})
+vsupply_vddh vddh_source 0 pwl(0 0 10n 0 30n {vddh})
+vsupply_vneg vneg_source 0 pwl(0 0 10n 0 30n {vneg})
+vsupply_vref vref_source 0 pwl(0 0 10n 0 30n {vdd-0.2})
+* Pin drivers have their own supply, so that power counts the macro alone
+vsupply_pins pins_source 0 pwl(0 0 10n 0 30n {vdd})
+xhost_vdd vdd_source vdd host_supply
+xhost_vddh vddh_source vddh host_supply
+rhost_vneg vneg_source vneg 100
+rhost_vref vref_source vref 1k
+
+* PIN DRIVERS
+xdrive_clk source_clk 0 0 pins_source pins_source clk sky130_fd_sc_hd__buf_2
+xdrive_a0 source_a0 0 0 pins_source pins_source a0 sky130_fd_sc_hd__buf_2
+xdrive_a1 source_a1 0 0 pins_source pins_source a1 sky130_fd_sc_hd__buf_2
+xdrive_a2 source_a2 0 0 pins_source pins_source a2 sky130_fd_sc_hd__buf_2
+xdrive_a3 source_a3 0 0 pins_source pins_source a3 sky130_fd_sc_hd__buf_2
+xdrive_re source_re 0 0 pins_source pins_source re sky130_fd_sc_hd__buf_2
+xdrive_we source_we 0 0 pins_source pins_source we sky130_fd_sc_hd__buf_2
+xdrive_tm source_tm 0 0 pins_source pins_source tm sky130_fd_sc_hd__buf_2
+xdrive_din0 source_din0 0 0 pins_source pins_source din0 sky130_fd_sc_hd__buf_2
+xdrive_din1 source_din1 0 0 pins_source pins_source din1 sky130_fd_sc_hd__buf_2
+xdrive_din2 source_din2 0 0 pins_source pins_source din2 sky130_fd_sc_hd__buf_2
+xdrive_din3 source_din3 0 0 pins_source pins_source din3 sky130_fd_sc_hd__buf_2
+xdrive_din4 source_din4 0 0 pins_source pins_source din4 sky130_fd_sc_hd__buf_2
+xdrive_din5 source_din5 0 0 pins_source pins_source din5 sky130_fd_sc_hd__buf_2
+xdrive_din6 source_din6 0 0 pins_source pins_source din6 sky130_fd_sc_hd__buf_2
+xdrive_din7 source_din7 0 0 pins_source pins_source din7 sky130_fd_sc_hd__buf_2
+xdrive_din8 source_din8 0 0 pins_source pins_source din8 sky130_fd_sc_hd__buf_2
+xdrive_din9 source_din9 0 0 pins_source pins_source din9 sky130_fd_sc_hd__buf_2
+xdrive_din10 source_din10 0 0 pins_source pins_source din10 sky130_fd_sc_hd__buf_2
+xdrive_din11 source_din11 0 0 pins_source pins_source din11 sky130_fd_sc_hd__buf_2
+xdrive_din12 source_din12 0 0 pins_source pins_source din12 sky130_fd_sc_hd__buf_2
+xdrive_din13 source_din13 0 0 pins_source pins_source din13 sky130_fd_sc_hd__buf_2
+xdrive_din14 source_din14 0 0 pins_source pins_source din14 sky130_fd_sc_hd__buf_2
+xdrive_din15 source_din15 0 0 pins_source pins_source din15 sky130_fd_sc_hd__buf_2
+
+* MACRO
+xmacro clk a0 a1 a2 a3 re we tm
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vref vdd vddh vneg 0 phegainram
+
+* OUTPUT LOADS
+cload0 dout0 0 10f
+cload1 dout1 0 10f
+cload2 dout2 0 10f
+cload3 dout3 0 10f
+cload4 dout4 0 10f
+cload5 dout5 0 10f
+cload6 dout6 0 10f
+cload7 dout7 0 10f
+cload8 dout8 0 10f
+cload9 dout9 0 10f
+cload10 dout10 0 10f
+cload11 dout11 0 10f
+cload12 dout12 0 10f
+cload13 dout13 0 10f
+cload14 dout14 0 10f
+cload15 dout15 0 10f

@@ -1,0 +1,53 @@
+testmode: droop rate of a stored 1 with TM low and TM high through the real vlow_switch
+* gmin and abstol at 1e-18, since a stored 1 leaks only femtoamperes at 27 C
+.option gmin=1e-18 abstol=1e-18
+.include $ROOT/bench/harness.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/phegainram.spice
+.include $ROOT/build/vectors/testmode.spice
+.save v(vdd) v(vneg) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
++ v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
++ v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
++ v(xmacro.vlow)
++ v(xmacro.xcolumn0.xcell5.sn) v(xmacro.xcolumn1.xcell5.sn) v(xmacro.xcolumn2.xcell5.sn) v(xmacro.xcolumn3.xcell5.sn)
++ v(xmacro.xcolumn4.xcell5.sn) v(xmacro.xcolumn5.xcell5.sn) v(xmacro.xcolumn6.xcell5.sn) v(xmacro.xcolumn7.xcell5.sn)
++ v(xmacro.xcolumn8.xcell5.sn) v(xmacro.xcolumn9.xcell5.sn) v(xmacro.xcolumn10.xcell5.sn) v(xmacro.xcolumn11.xcell5.sn)
++ v(xmacro.xcolumn12.xcell5.sn) v(xmacro.xcolumn13.xcell5.sn) v(xmacro.xcolumn14.xcell5.sn) v(xmacro.xcolumn15.xcell5.sn)
+
+.control
+tran 1u $&t_stop
+.endc
+
+.include $ROOT/build/vectors/testmode.checks.spice
+
+.control
+* Rates over the settled part of each hold, in mV/ms
+let gmin = 1e-18
+let c_sn = 20.5e-15
+let first = hold_starts[0] + 50e-6
+let last = hold_ends[0] - 10e-6
+meas tran start_normal find v(xmacro.xcolumn0.xcell5.sn) at=$&first
+meas tran end_normal find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+let rate_normal = (start_normal - end_normal) / (last - first) * 1e-3 * 1e3
+let first = hold_starts[1] + 20e-6
+let last = hold_ends[1] - 10e-6
+meas tran start_test find v(xmacro.xcolumn0.xcell5.sn) at=$&first
+meas tran end_test find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+meas tran vlow_test avg v(xmacro.vlow) from=$&first to=$&last
+let rate_test = (start_test - end_test) / (last - first) * 1e-3 * 1e3
+let gmin_rate = gmin * start_normal / c_sn
+let droop_ratio = rate_test / rate_normal
+echo "errors = $&wwl_errors"
+echo "vlow_test_v = $&vlow_test"
+echo "rate_normal_mv_per_ms = $&rate_normal"
+echo "rate_test_mv_per_ms = $&rate_test"
+echo "gmin_rate_mv_per_ms = $&gmin_rate"
+if rate_normal gt 10 * gmin_rate
+  echo "droop_ratio = $&droop_ratio"
+else
+  echo "normal-mode droop is within ten times the gmin rate: no ratio"
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and fix. Runs are schematic,
+typical corner, unless they say otherwise.
+
+Gain cell
+---------
+
+SN(0) coupled below the MR oxide limit
+  With a 1.7 um MIM (7.5 fF on SN) a stored 0 reached -0.124 V at ff when WWL fell in
+  0.3 ns, against -0.06 V allowed at VDD 1.89 V. Most of it is MW's channel charge leaving
+  as WWL falls, more than the overlap alone that the plan counted, and MR's overlap adds
+  10 to 20 mV as RWL falls. We grew the MIM to 3 um by 3 um (C_SN 20.5 fF), which holds
+  SN(0) at -0.058 V at ff. The margin is 2 mV, so the WWL fall time is now part of the
+  cell's budget.
+
+Unwritten cells start below the limit
+  At power-up SN settles between WBL and the VNEG p-well, -0.07 V at ff 70 C even with
+  gmin at 1e-16, so MR is at its oxide limit before the first write. Not fixed. The
+  device-voltage row of the function bench measures it over the supply ramp.
+
+Wordline drivers and VLOW switch
+--------------------------------
+
+Floating VLOW in the initial solution
+  With every supply at 0 the starting solution put VLOW at -0.45 V, which is not
+  physical. The vlow_switch bench sets a nodeset of 0 V on VLOW.
+
+Level shifters crowbar while VDD is absent
+  With VDDH up and VDD still at 0 the first shifter of every wwl_driver floated mid-rail.
+  The 16 drivers drew about 0.8 mA from VDDH into VLOW and the ramp stalled on a time
+  step too small. A weak keeper on the shifter's output now holds it while VDD is absent,
+  in wwl_driver and in vlow_switch.
+
+Phantom current from an n+ to p-well diode model
+  The first cut carried the well diodes as sky130_fd_pr__diode_pw2nd_05v5, whose series
+  resistance of about 1 nohm makes ngspice inject 0.2 to 1.7 uA into a node not held by a
+  source, and put VLOW 6 mV below VNEG at rest. That diode is also the wrong junction. The
+  wells now carry the p-well to deep n-well model
+  sky130_fd_pr__model__parasitic__diode_pw2dn, which has no such resistance.
+
+Switch gate coupling pulls VLOW below VNEG
+  When TM rises, MVNEG's gate coupling pulled the floating VLOW 15 mV below VNEG. A 2 um by
+  2 um MIM from the inverted gate sense node to VLOW cancels most of it, with a slower
+  gate pull-down, and the dip is now 4 mV.
+
+Macro and benches
+-----------------
+
+Well diode area in the wrong unit
+  The column's p-well diode was written with area=84e12, the form of the kit's schematic
+  symbol. Under the kit's scale option the deck reads areas in square microns, so the
+  diode was 84 square metres and shorted VDD to VNEG. The function bench found VDD at
+  0 V after the ramp. The area is now 84 (um2) and the perimeter 88 (um).
+
+DIN flipped one cycle late in the bench vectors
+  The generator applied the read-edge DIN change to the cycle after the read, so the data
+  register's hold in read cycles was never exercised. The generator's own known-answer
+  test caught it; the read cycle now carries the flipped DIN from its edge.

@@ -1,0 +1,2 @@
+* top
+xdut n1 n2 soa_bad

@@ -1,0 +1,53 @@
+# Known answers of scripts/vectors.tcl on small patterns, and refusal of broken ones.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set out [file join $root build tests vectors]
+file mkdir $out
+set passed 0
+set failed 0
+
+proc check {name condition} {
+  global passed failed
+  if {[uplevel 1 [list expr $condition]]} {
+    incr passed
+  } else {
+    incr failed
+    puts "FAIL vectors: $name"
+  }
+}
+
+proc generate {pattern} {
+  global root cases out
+  return [catch {exec tclsh [file join $root scripts vectors.tcl] [file join $cases $pattern] $out 2>@1} message]
+}
+
+proc slurp {file} {
+  set handle [open $file]
+  set text [read $handle]
+  close $handle
+  return $text
+}
+
+# KNOWN ANSWER
+# Cycles start at 100 ns every 10 ns: idle 100, write 110, read 120, closing idle 130.
+check "small pattern runs" {[generate vectors_small.pattern] == 0}
+set sources [slurp [file join $out vectors_small.spice]]
+set checks [slurp [file join $out vectors_small.checks.spice]]
+check "write enable rises half a cycle before the write" {[string first "105n 0 105.1n {vdd}" [regsub -all {\n\+} [lindex [regexp -inline -line {^vsource_we .*(\n\+.*)*} $sources] 0] ""]] >= 0}
+check "address bit 1 set for row 3" {[regexp -line {^vsource_a1 source_a1 0 pwl\( 0n 0 105n 0 105.1n \{vdd\}} $sources]}
+check "address bit 2 stays low" {[regexp -line {^vsource_a2 source_a2 0 pwl\( 0n 0 \)} $sources]}
+check "DIN flips at the read edge, not before" {[string first "120n {vdd} 120.1n 0" $sources] >= 0}
+check "run ends after the closing idle" {[regexp {let t_stop = 1.4e-07} $sources]}
+check "read edge recorded" {[regexp {compose read_edges values 120e-9\s} $checks]}
+check "bit 0 expected high, checked at the end of the read" {[regexp {meas tran level find v\(dout0\) at=129.8n\nif level lt threshold} $checks]}
+check "bit 1 expected low" {[regexp {meas tran level find v\(dout1\) at=129.8n\nif level gt threshold} $checks]}
+check "idle wordlines held to VNEG" {[regexp {let offset = v\(xmacro.wwl15\) - v\(vneg\)} $checks]}
+
+# BROKEN PATTERNS
+check "bad word refused" {[generate vectors_bad_word.pattern] != 0}
+check "unknown command refused" {[generate vectors_bad_command.pattern] != 0}
+check "empty pattern refused" {[generate vectors_empty.pattern] != 0}
+check "missing pattern refused" {[generate no_such.pattern] != 0}
+
+puts "vectors: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
