@@ -1,6 +1,7 @@
 * HOST SUPPLIES
-* Every supply rises together from 10 ns to 30 ns. Power-up with VDD absent is shown on the
-* vlow_switch and wwl_driver blocks alone, since the whole array ran past 30 minutes through that state.
+* VDD rises first, from 10 ns to 30 ns, then VDDH and VNEG from 30 ns to 50 ns. With VDD
+* absent, or rising with VDDH, the array's level shifters held the simulator at time steps too
+* small for 30 minutes, so power-up with VDD absent is left to the vlow_switch and wwl_driver alone.
 .subckt host_supply source pin
 rpackage source package_a 0.5
 lpackage package_a package_b 1n
@@ -9,8 +10,8 @@ rgrid package_b pin 1
 .ends host_supply
 
 vsupply_vdd vdd_source 0 pwl(0 0 10n 0 30n {vdd})
-vsupply_vddh vddh_source 0 pwl(0 0 10n 0 30n {vddh})
-vsupply_vneg vneg_source 0 pwl(0 0 10n 0 30n {vneg})
+vsupply_vddh vddh_source 0 pwl(0 0 30n 0 50n {vddh})
+vsupply_vneg vneg_source 0 pwl(0 0 30n 0 50n {vneg})
 vsupply_vref vref_source 0 pwl(0 0 10n 0 30n {vdd-0.2})
 * Pin drivers have their own supply, so that power counts the macro alone
 vsupply_pins pins_source 0 pwl(0 0 10n 0 30n {vdd})

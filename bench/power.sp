@@ -25,6 +25,9 @@ let power_vddh = -v(vddh_source) * i(vsupply_vddh)
 meas tran average_vdd avg power_vdd from=$&first to=$&last
 meas tran average_vddh avg power_vddh from=$&first to=$&last
 meas tran average_vneg avg i(vsupply_vneg) from=$&first to=$&last
+* Static draw with the clock stopped, after the host decoupling has settled
+meas tran static_vdd avg power_vdd from=80n to=100n
+meas tran static_vddh avg power_vddh from=80n to=100n
 let power_mw = (average_vdd + average_vddh) * 1e3
 let power_vdd_mw = average_vdd * 1e3
 let power_vddh_mw = average_vddh * 1e3
@@ -33,6 +36,8 @@ echo "errors = $&dout_errors"
 echo "power_vdd_mw = $&power_vdd_mw"
 echo "power_vddh_mw = $&power_vddh_mw"
 echo "vneg_current_ua = $&vneg_current_ua"
+let static_uw = (static_vdd + static_vddh) * 1e6
+echo "static_uw = $&static_uw"
 echo "power_mw = $&power_mw"
 .endc
 .end

@@ -58,3 +58,25 @@ DIN flipped one cycle late in the bench vectors
   The generator applied the read-edge DIN change to the cycle after the read, so the data
   register's hold in read cycles was never exercised. The generator's own known-answer
   test caught it; the read cycle now carries the flipped DIN from its edge.
+
+Supply ramp of the whole macro stalled
+  With VDDH and VNEG rising before VDD, or with every supply rising together, the
+  second-stage latch of the row 0 wwl_driver (node out) stopped the transient on a time
+  step too small at 13 to 14 ns, and a run with VDD last did not pass the ramp in 30
+  minutes. Gear integration did not help. The benches now raise VDD first and VDDH and
+  VNEG after it, so every shifter input is defined before its supply rises. Power-up
+  with VDD absent is left to a bench of the vlow_switch and wordline drivers alone.
+
+Read wordline enable too weak, reads of 1 returned 0
+  The first access run read 0 for every stored 1. RWL_EN drives the 40 um pull-down stacks
+  of all 16 rwl_drivers, about 1 pF, from a 4 um inverter, and the replica path was driven
+  apart from it, so SAE fired and cut RWL_EN while the selected RWL had fallen only 50 mV.
+  RWL_EN now comes through a tapered chain ending in a 24 um inverter, and the replica
+  wordline driver takes the real RWL_EN, so the strobe cannot come before the wordline.
+
+Wordline rail checked against the wrong test-mode state
+  The function and function_long runs at typical counted all 16 WWLs off their rail at the
+  end of the read before test mode was left. TM falls half a cycle before the cycle that
+  carries it, and VLOW was back on VNEG 2 ns later, but the check still used the ground
+  rail of the read's own cycle. The generated check now takes the rail of the next
+  cycle's TM, and the generator's test covers it.

@@ -151,7 +151,9 @@ proc write_checks {file} {
   set hold_ends {}
   set rows {}
   set expects {}
+  set index -1
   foreach cycle $cycles time $times {
+    incr index
     set end [expr {$time + $period - 0.2 + [dict get $cycle stop]}]
     set at [format %.6gn $end]
     if {[dict get $cycle stop] > 0} {
@@ -172,7 +174,9 @@ proc write_checks {file} {
         incr bit
       }
     }
-    set rail [expr {[dict get $cycle tm] ? "0" : "v(vneg)"}]
+    # TM for the next cycle is applied half a cycle before this one ends
+    set next [expr {$index + 1 < [llength $cycles] ? $index + 1 : $index}]
+    set rail [expr {[dict get [lindex $cycles $next] tm] ? "0" : "v(vneg)"}]
     for {set row 0} {$row < 16} {incr row} {
       puts $handle "let offset = v(xmacro.wwl$row) - $rail"
       puts $handle "meas tran level find offset at=$at"

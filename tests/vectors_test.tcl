@@ -43,6 +43,16 @@ check "bit 0 expected high, checked at the end of the read" {[regexp {meas tran 
 check "bit 1 expected low" {[regexp {meas tran level find v\(dout1\) at=129.8n\nif level gt threshold} $checks]}
 check "idle wordlines held to VNEG" {[regexp {let offset = v\(xmacro.wwl15\) - v\(vneg\)} $checks]}
 
+# TEST MODE RAIL
+# TM changes half a cycle before the cycle that carries it, so the check at the end of the
+# read (cycle 2) already sees VLOW back on VNEG. The generator adds a closing idle cycle.
+check "test-mode pattern runs" {[generate vectors_test_mode.pattern] == 0}
+set checks [slurp [file join $out vectors_test_mode.checks.spice]]
+set blocks [regexp -all -inline {\* \w+ row \d+ at [0-9.]+n\n[^*]*} $checks]
+check "four cycles checked, with the closing idle" {[llength $blocks] == 4}
+check "idle in test mode held to ground" {[regexp {let offset = v\(xmacro.wwl0\) - 0\n} [lindex $blocks 0]]}
+check "read before leaving test mode held to VNEG" {[regexp {let offset = v\(xmacro.wwl0\) - v\(vneg\)} [lindex $blocks 1]]}
+
 # BROKEN PATTERNS
 check "bad word refused" {[generate vectors_bad_word.pattern] != 0}
 check "unknown command refused" {[generate vectors_bad_command.pattern] != 0}
