@@ -1,20 +1,6 @@
 # Known answers of scripts/soa.tcl through ngspice, the worst picked in both orders, and refusals.
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
-set out [file join $root build tests soa]
-file mkdir $out
-set passed 0
-set failed 0
-
-proc check {name condition} {
-  global passed failed
-  if {[uplevel 1 [list expr $condition]]} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL soa: $name"
-  }
-}
+set test_name soa
+source [file join [file dirname [info script]] check.tcl]
 
 proc generate {top netlist} {
   global root cases out
@@ -43,5 +29,4 @@ check "thick device named" {[string match "xdut.xthick *" $worst]}
 check "unknown model refused" {[generate soa_bad_top.spice soa_bad_netlist.spice] != 0}
 check "missing netlist refused" {[generate soa_top.spice no_such.spice] != 0}
 
-puts "soa: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

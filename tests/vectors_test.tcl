@@ -1,20 +1,6 @@
 # Known answers of scripts/vectors.tcl on small patterns, and refusal of broken ones.
-set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
-set out [file join $root build tests vectors]
-file mkdir $out
-set passed 0
-set failed 0
-
-proc check {name condition} {
-  global passed failed
-  if {[uplevel 1 [list expr $condition]]} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL vectors: $name"
-  }
-}
+set test_name vectors
+source [file join [file dirname [info script]] check.tcl]
 
 proc generate {pattern} {
   global root cases out
@@ -59,5 +45,4 @@ check "unknown command refused" {[generate vectors_bad_command.pattern] != 0}
 check "empty pattern refused" {[generate vectors_empty.pattern] != 0}
 check "missing pattern refused" {[generate no_such.pattern] != 0}
 
-puts "vectors: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
