@@ -80,3 +80,21 @@ Wordline rail checked against the wrong test-mode state
   carries it, and VLOW was back on VNEG 2 ns later, but the check still used the ground
   rail of the read's own cycle. The generated check now takes the rail of the next
   cycle's TM, and the generator's test covers it.
+
+Macro runs far over the 5-minute target
+  A macro run at one corner was planned at under 5 minutes on one core. The whole array
+  holds about 2,300 kit transistors, each a subcircuit that carries its own copies of the
+  model bins, and one Newton iteration costs about 28 ms, so a 10 ns cycle takes about 10 s
+  alone and twice that with eight runs sharing the machine. The function pattern (36
+  cycles) took about 13 minutes alone at typical, and the 2 ms retention run did not
+  finish in 30 minutes. KLU and gear integration were tried on the supply ramp and were
+  slower. Not fixed: the benches carry time limits sized so that the whole sign-off fits
+  CI, and a run that passes its limit fails its row.
+
+Wordlines late to the test-mode rail
+  The function_long run at typical reads every DOUT bit right but counts all 16 idle WWLs
+  off their rail at the end of the cycle in which TM rises. TM is applied half a cycle
+  before that cycle ends, and the VNEG switch opens on a deliberately slow edge, so 4.8 ns
+  later VLOW is still on its way from VNEG to ground. Not fixed yet. Either TM must be
+  applied a whole idle cycle ahead of the check, which the datasheet would then state as
+  a setup time for TM, or the switch must move VLOW within half a cycle.

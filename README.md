@@ -29,7 +29,33 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), at the typical corner
+(tt, 1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C unless named), from bench runs made while
+designing with `signoff sim signoff/phegainram.toml BENCH --corner tt`. The whole sign-off
+run writes its own table to spec/table.md; rows not met are in signoff/pending.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| read_access | at most 5 ns | 1.95 ns at tt; 1.51 to 2.59 ns over the corners at 0 and 70 C that finished, ss at 0 C did not finish in 20 minutes | access |
+| function (wrong DOUT bits) | 0 | 0 | function, tt |
+| function_typical | 0 errors | 16 errors, every DOUT bit right (see below) | function_long, tt |
+| device_voltage | at least 0 V | -0.77 V, VLOW forward-biased during the supply ramp | function, tt |
+| sense_offset, 3 sigma band | within 30 mV | -13.8 to +14.4 mV (mean 0.29, sigma 4.71 mV, 30 samples) | offset, tt |
+| power | at most 1.5 mW | 1.65 mW | power, tt |
+| retention, read_separation | 0 errors, at least 100 mV | no figure: the run did not finish in 30 minutes | retention, tt, 70 C |
+| test_mode_droop | at least 10 | no figure: the run did not finish in 30 minutes | testmode, tt |
+
+The first function and function_long runs counted 16 idle wordlines off their rail where
+test mode is left, from a bench check that took the rail of the wrong cycle; that is fixed.
+The last function_long run counts the 16 wordlines at the end of the cycle in which TM
+rises: 4.8 ns after TM they are still moving from VNEG to ground, since the VNEG switch
+opens on a slow edge. The planted interlock fault, run alone on function_long at tt,
+counted 8 switch-overlap steps against none on the clean design. Internal VDD
+moved by at most 13.9 mV between PRE_b release and SAE, with a peak of 1.808 V. VNEG drew
+10.3 uA and VDDH 6.5 uA on average over the function pattern.
+
+Gain cell, from `make characterise` (doc/characterisation.rst): C_SN 20.5 fF; SN(1) after a
+write 1.77 V at tt and 1.67 V at ss; read current of a 1 191 uA at tt.
 
 ## Ports
 
