@@ -1,7 +1,8 @@
 * HOST SUPPLIES
-* VDD rises first, from 10 ns to 30 ns, then VDDH and VNEG from 30 ns to 50 ns. With VDD
-* absent, or rising with VDDH, the array's level shifters held the simulator at time steps too
-* small for 30 minutes, so power-up with VDD absent is left to the vlow_switch and wwl_driver alone.
+* VDD rises first, from 10 ns to 30 ns, then VDDH and VNEG from 30 ns to 50 ns. With VDD last
+* the whole array ran past 30 minutes, and with every supply together a wordline driver's
+* shifter stopped the run on a time step too small, so power-up with VDD absent is left to the
+* vlow_switch and wwl_driver alone.
 .subckt host_supply source pin
 rpackage source package_a 0.5
 lpackage package_a package_b 1n
