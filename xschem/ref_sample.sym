@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -40 80 -40 {}
-L 4 -80 40 80 40 {}
-L 4 -80 -40 -80 40 {}
-L 4 80 -40 80 40 {}
-T {@symname} -60 -70 0 0 0.25 0.25 {}
-T {@name} 60 45 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=PRE_b dir=in}
-L 4 -100 -20 -80 -20 {}
-T {PRE_b} -75 -26 0 0 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=VREF dir=inout}
-L 4 80 -20 100 -20 {}
-T {VREF} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=REF dir=inout}
-L 4 80 0 100 0 {}
-T {REF} 75 -6 0 1 0.2 0.2 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-L 4 0 -60 0 -40 {}
-T {VDD} 4 -38 0 0 0.2 0.2 {}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-L 4 0 40 0 60 {}
-T {VSS} 4 24 0 0 0.2 0.2 {}
+B 4 -80 -30 80 80 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=PRE_b dir=in}
+L 4 -100 -10 -80 -10 {}
+T {PRE_b} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=CLAMP_b dir=in}
+L 4 -100 10 -80 10 {}
+T {CLAMP_b} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=VREF dir=inout}
+L 4 80 -10 100 -10 {}
+T {VREF} 75 -16 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=REF dir=inout}
+L 4 80 10 100 10 {}
+T {REF} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=VDD dir=inout}
+L 4 80 30 100 30 {}
+T {VDD} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+L 4 80 50 100 50 {}
+T {VSS} 75 44 0 1 0.2 0.2 {}
+T {@symname} 0 85 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -45 0 0 0.2 0.2 {hcenter=true}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
 L 4 -100 0 -80 0 {}
 T {CLK} -75 -6 0 0 0.2 0.2 {}
@@ -29,11 +29,14 @@ T {WWL_EN} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=SAE dir=out}
 L 4 80 60 100 60 {}
 T {SAE} 75 54 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=VDD dir=inout}
+B 5 97.5 77.5 102.5 82.5 {name=CLAMP_b dir=out}
 L 4 80 80 100 80 {}
-T {VDD} 75 74 0 1 0.2 0.2 {}
-B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
+T {CLAMP_b} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=VDD dir=inout}
 L 4 80 100 100 100 {}
-T {VSS} 75 94 0 1 0.2 0.2 {}
-T {@symname} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {VDD} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=VSS dir=inout}
+L 4 80 120 100 120 {}
+T {VSS} 75 114 0 1 0.2 0.2 {}
+T {@symname} 0 145 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}
