@@ -8,7 +8,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 PATTERNS := $(filter-out tests/cases/vectors_%,$(wildcard tests/cases/*.pattern))
 VECTORS := $(patsubst tests/cases/%.pattern,build/vectors/%.spice,$(PATTERNS))
-MACRO := spice/column.spice spice/phegainram.spice
+MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
+KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 buf_4 clkbuf_8 dfxtp_1 inv_1 mux2_1 or2b_1)
+EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 
 .PHONY: all netlists benches sim signoff tests check characterise clean
 
@@ -28,9 +30,13 @@ build/%.spice: xschem/%.sch
 build/vectors/%.spice: tests/cases/%.pattern scripts/vectors.tcl
 	tclsh scripts/vectors.tcl $< build/vectors
 
-build/soa/phegainram.spice: scripts/soa.tcl bench/harness.spice $(MACRO) $(NETLISTS)
+# Kit cells from their layout: the schematic netlists carry no junction areas
+$(EXTRACTED) &: $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS)
+
+build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
 	@mkdir -p build/soa
-	tclsh scripts/soa.tcl $@ bench/harness.spice bench/harness.spice $(MACRO) $(NETLISTS)
+	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

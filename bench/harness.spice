@@ -1,8 +1,7 @@
 * HOST SUPPLIES
-* VDD rises first, from 10 ns to 30 ns, then VDDH and VNEG from 30 ns to 50 ns. With VDD last
-* the whole array ran past 30 minutes, and with every supply together a wordline driver's
-* shifter stopped the run on a time step too small, so power-up with VDD absent is left to the
-* vlow_switch and wwl_driver alone.
+* Power-up: VNEG from 10 to 20 ns, VDDH from 20 to 35 ns, then VDD with VREF and the pins from
+* 35 to 50 ns. VLOW then sits on its VNEG switch before VDD moves the deep n-well under it; with
+* VDD first it floated and rose to +0.77 V. VREF never leads VDD.
 .subckt host_supply source pin
 rpackage source package_a 0.5
 lpackage package_a package_b 1n
@@ -10,12 +9,12 @@ chost package_b 0 200p
 rgrid package_b pin 1
 .ends host_supply
 
-vsupply_vdd vdd_source 0 pwl(0 0 10n 0 30n {vdd})
-vsupply_vddh vddh_source 0 pwl(0 0 30n 0 50n {vddh})
-vsupply_vneg vneg_source 0 pwl(0 0 30n 0 50n {vneg})
-vsupply_vref vref_source 0 pwl(0 0 10n 0 30n {vdd-0.2})
+vsupply_vdd vdd_source 0 pwl(0 0 35n 0 50n {vdd})
+vsupply_vddh vddh_source 0 pwl(0 0 20n 0 35n {vddh})
+vsupply_vneg vneg_source 0 pwl(0 0 10n 0 20n {vneg})
+vsupply_vref vref_source 0 pwl(0 0 35n 0 50n {vdd-0.2})
 * Pin drivers have their own supply, so that power counts the macro alone
-vsupply_pins pins_source 0 pwl(0 0 10n 0 30n {vdd})
+vsupply_pins pins_source 0 pwl(0 0 35n 0 50n {vdd})
 xhost_vdd vdd_source vdd host_supply
 xhost_vddh vddh_source vddh host_supply
 rhost_vneg vneg_source vneg 100
@@ -46,27 +45,3 @@ xdrive_din12 source_din12 0 0 pins_source pins_source din12 sky130_fd_sc_hd__buf
 xdrive_din13 source_din13 0 0 pins_source pins_source din13 sky130_fd_sc_hd__buf_2
 xdrive_din14 source_din14 0 0 pins_source pins_source din14 sky130_fd_sc_hd__buf_2
 xdrive_din15 source_din15 0 0 pins_source pins_source din15 sky130_fd_sc_hd__buf_2
-
-* MACRO
-xmacro clk a0 a1 a2 a3 re we tm
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vref vdd vddh vneg 0 phegainram
-
-* OUTPUT LOADS
-cload0 dout0 0 10f
-cload1 dout1 0 10f
-cload2 dout2 0 10f
-cload3 dout3 0 10f
-cload4 dout4 0 10f
-cload5 dout5 0 10f
-cload6 dout6 0 10f
-cload7 dout7 0 10f
-cload8 dout8 0 10f
-cload9 dout9 0 10f
-cload10 dout10 0 10f
-cload11 dout11 0 10f
-cload12 dout12 0 10f
-cload13 dout13 0 10f
-cload14 dout14 0 10f
-cload15 dout15 0 10f

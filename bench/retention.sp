@@ -1,26 +1,19 @@
-retention: a 1 and a 0 in row 5, WBL opposite, 1 ms clock-stopped holds with 20 reads each
+retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped holds with 20 reads spread across each
+* KLU: 84 s against 100 s with Sparse for the first 200 us at tt. It stalled on the slice only
+* while the VLOW wells conducted forward in the ramp
+.option klu
 * gmin and abstol at 1e-16, since the kit's default gmin leaks picoamperes from SN
 .option gmin=1e-16 abstol=1e-16
 .include $ROOT/bench/harness.spice
+.include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/phegainram.spice
+.include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/retention.spice
-.save v(vdd) v(vneg) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.rbl) v(xmacro.xcolumn0.ref)
++ v(xmacro.xcolumn0.xcell5.sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
-+ v(xmacro.sae)
-+ v(xmacro.xcolumn0.rbl) v(xmacro.xcolumn0.ref) v(xmacro.xcolumn1.rbl) v(xmacro.xcolumn1.ref) v(xmacro.xcolumn2.rbl) v(xmacro.xcolumn2.ref)
-+ v(xmacro.xcolumn3.rbl) v(xmacro.xcolumn3.ref) v(xmacro.xcolumn4.rbl) v(xmacro.xcolumn4.ref) v(xmacro.xcolumn5.rbl) v(xmacro.xcolumn5.ref)
-+ v(xmacro.xcolumn6.rbl) v(xmacro.xcolumn6.ref) v(xmacro.xcolumn7.rbl) v(xmacro.xcolumn7.ref) v(xmacro.xcolumn8.rbl) v(xmacro.xcolumn8.ref)
-+ v(xmacro.xcolumn9.rbl) v(xmacro.xcolumn9.ref) v(xmacro.xcolumn10.rbl) v(xmacro.xcolumn10.ref) v(xmacro.xcolumn11.rbl) v(xmacro.xcolumn11.ref)
-+ v(xmacro.xcolumn12.rbl) v(xmacro.xcolumn12.ref) v(xmacro.xcolumn13.rbl) v(xmacro.xcolumn13.ref) v(xmacro.xcolumn14.rbl) v(xmacro.xcolumn14.ref)
-+ v(xmacro.xcolumn15.rbl) v(xmacro.xcolumn15.ref)
-+ v(xmacro.xcolumn0.xcell5.sn) v(xmacro.xcolumn1.xcell5.sn) v(xmacro.xcolumn2.xcell5.sn) v(xmacro.xcolumn3.xcell5.sn)
-+ v(xmacro.xcolumn4.xcell5.sn) v(xmacro.xcolumn5.xcell5.sn) v(xmacro.xcolumn6.xcell5.sn) v(xmacro.xcolumn7.xcell5.sn)
-+ v(xmacro.xcolumn8.xcell5.sn) v(xmacro.xcolumn9.xcell5.sn) v(xmacro.xcolumn10.xcell5.sn) v(xmacro.xcolumn11.xcell5.sn)
-+ v(xmacro.xcolumn12.xcell5.sn) v(xmacro.xcolumn13.xcell5.sn) v(xmacro.xcolumn14.xcell5.sn) v(xmacro.xcolumn15.xcell5.sn)
 
 .control
 tran 1u $&t_stop
@@ -30,134 +23,65 @@ tran 1u $&t_stop
 
 .control
 * SEPARATION
-* Least margin of RBL from the reference at the strobe, toward the right value, in every column
-let separation = 10
+* Margin of RBL from the reference at the strobe, toward the right value, for each stored
+* value. The k-th SAE pulse is the k-th read: the function bench checks one pulse a read and
+* none elsewhere, and a missing pulse fails the measure here. Times in the millisecond range
+* lose their nanoseconds when a control variable is expanded, so nothing here is found by
+* time.
+let first_edge = read_edges[0]
+meas tran level find v(vdd) at=$&first_edge
+let half = level / 2
+let separation_one = 10
+let separation_zero = 10
 let index = 0
 while index lt length(read_edges)
-  let edge = read_edges[index]
-  let window = edge + 5e-9
-  meas tran level find v(vdd) at=$&edge
-  let half = level / 2
-  meas tran t_sense when v(xmacro.sae)=$&half rise=1 from=$&edge to=$&window
-  meas tran level find v(xmacro.xcolumn0.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn0.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect0[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn1.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn1.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect1[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn2.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn2.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect2[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn3.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn3.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect3[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn4.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn4.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect4[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn5.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn5.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect5[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn6.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn6.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect6[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn7.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn7.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect7[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn8.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn8.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect8[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn9.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn9.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect9[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn10.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn10.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect10[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn11.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn11.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect11[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn12.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn12.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect12[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn13.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn13.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect13[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn14.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn14.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect14[index] - 1)
-  if margin lt separation
-    let separation = margin
-  end
-  meas tran level find v(xmacro.xcolumn15.ref) at=$&t_sense
-  meas tran bitline find v(xmacro.xcolumn15.rbl) at=$&t_sense
-  let margin = (level - bitline) * (2 * read_expect15[index] - 1)
-  if margin lt separation
-    let separation = margin
+  let pulse = index + 1
+  meas tran reference find v(xmacro.xcolumn0.ref) when v(xmacro.sae)=$&half rise=$&pulse
+  meas tran bitline find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=$&pulse
+  if read_expect0[index] eq 1
+    let margin = reference - bitline
+    if margin lt separation_one
+      let separation_one = margin
+    end
+  else
+    let margin = bitline - reference
+    if margin lt separation_zero
+      let separation_zero = margin
+    end
   end
   let index = index + 1
 end
-let separation_mv = separation * 1e3
+let separation = separation_one
+if separation_zero lt separation
+  let separation = separation_zero
+end
 
 * STORAGE NODE
 * C_SN at 1.6 V from the gain_cell characterisation; gmin current beside each droop
 let c_sn = 20.5e-15
 let gmin = 1e-16
+* Each value's hold is 21 clock stops: the one after the idle that loads WBL, then one after
+* each of the twenty reads
 let first = hold_starts[0]
-let last = hold_ends[19]
+let last = hold_ends[20]
 meas tran start_one find v(xmacro.xcolumn0.xcell5.sn) at=$&first
 meas tran end_one find v(xmacro.xcolumn0.xcell5.sn) at=$&last
-let first = hold_starts[20]
-let last = hold_ends[39]
+let first = hold_starts[21]
+let last = hold_ends[41]
 meas tran start_zero find v(xmacro.xcolumn0.xcell5.sn) at=$&first
 meas tran end_zero find v(xmacro.xcolumn0.xcell5.sn) at=$&last
-let hold = hold_ends[19] - hold_starts[0]
+let hold = hold_ends[20] - hold_starts[0]
 let droop_one_mv = (start_one - end_one) * 1e3
 let rise_zero_mv = (end_zero - start_zero) * 1e3
 let current_one_fa = c_sn * (start_one - end_one) / hold * 1e15
 let gmin_one_fa = gmin * start_one * 1e15
+let separation_mv = separation * 1e3
+let separation_one_mv = separation_one * 1e3
+let separation_zero_mv = separation_zero * 1e3
 echo "errors = $&dout_errors"
 echo "wwl_errors = $&wwl_errors"
+echo "separation_one_mv = $&separation_one_mv"
+echo "separation_zero_mv = $&separation_zero_mv"
 echo "separation_mv = $&separation_mv"
 echo "sn_one_start_v = $&start_one"
 echo "sn_droop_one_mv = $&droop_one_mv"

@@ -1,20 +1,17 @@
-testmode: droop rate of a stored 1 with TM low and TM high through the real vlow_switch
+testmode: droop rate of a stored 1 in the slice with TM low and TM high through the real vlow_switch
+* KLU, as for retention: it stalled on the slice only while the VLOW wells conducted forward
+.option klu
 * gmin and abstol at 1e-18, since a stored 1 leaks only femtoamperes at 27 C
 .option gmin=1e-18 abstol=1e-18
 .include $ROOT/bench/harness.spice
+.include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/spice/phegainram.spice
+.include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/testmode.spice
-.save v(vdd) v(vneg) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(vdd) v(vneg) v(dout0) v(xmacro.xperiphery.vlow) v(xmacro.xcolumn0.xcell5.sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
-+ v(xmacro.vlow)
-+ v(xmacro.xcolumn0.xcell5.sn) v(xmacro.xcolumn1.xcell5.sn) v(xmacro.xcolumn2.xcell5.sn) v(xmacro.xcolumn3.xcell5.sn)
-+ v(xmacro.xcolumn4.xcell5.sn) v(xmacro.xcolumn5.xcell5.sn) v(xmacro.xcolumn6.xcell5.sn) v(xmacro.xcolumn7.xcell5.sn)
-+ v(xmacro.xcolumn8.xcell5.sn) v(xmacro.xcolumn9.xcell5.sn) v(xmacro.xcolumn10.xcell5.sn) v(xmacro.xcolumn11.xcell5.sn)
-+ v(xmacro.xcolumn12.xcell5.sn) v(xmacro.xcolumn13.xcell5.sn) v(xmacro.xcolumn14.xcell5.sn) v(xmacro.xcolumn15.xcell5.sn)
 
 .control
 tran 1u $&t_stop
@@ -35,7 +32,7 @@ let first = hold_starts[1] + 20e-6
 let last = hold_ends[1] - 10e-6
 meas tran start_test find v(xmacro.xcolumn0.xcell5.sn) at=$&first
 meas tran end_test find v(xmacro.xcolumn0.xcell5.sn) at=$&last
-meas tran vlow_test avg v(xmacro.vlow) from=$&first to=$&last
+meas tran vlow_test avg v(xmacro.xperiphery.vlow) from=$&first to=$&last
 let rate_test = (start_test - end_test) / (last - first) * 1e-3 * 1e3
 let gmin_rate = gmin * start_normal / c_sn
 let droop_ratio = rate_test / rate_normal

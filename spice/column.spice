@@ -1,6 +1,13 @@
 .subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PRE_b SAE DB
-+ VREF DOUT VDD VNEG VSS
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PRE_b SAE CLAMP_b CLOCK LOAD DIN VREF DOUT VDD VNEG VSS
+
+* DATA REGISTER
+* Loads DIN only in write and idle cycles, so WBL stays still while a read senses RBL through
+* their coupling
+xdata_mux data DIN LOAD VSS VSS VDD VDD data_next sky130_fd_sc_hd__mux2_1
+xdata CLOCK data_next VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
+xdata_invert data VSS VSS VDD VDD data_b sky130_fd_sc_hd__inv_1
 
 * CELLS
 xcell0 WWL0 WBL RWL0 RBL VNEG VSS gain_cell
@@ -21,15 +28,18 @@ xcell14 WWL14 WBL RWL14 RBL VNEG VSS gain_cell
 xcell15 WWL15 WBL RWL15 RBL VNEG VSS gain_cell
 
 * WRITE P-WELL
-* One p-well strip on VNEG under the 16 write transistors, 2 um by 42 um, over deep n-well on VDD
-xwell VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=84 perim=88
+* One p-well strip on VNEG under the 16 write transistors, 2 um by 42 um, over deep n-well on
+* VDD. Its junction is the 42 fF that the kit's pw2dn card gives at 2 V, as a capacitor: the
+* diode model itself, with 0.9 nohm in series, puts about 1 uA of false current on a node that
+* no source holds. The card's own leakage, about 2 fA, is left out.
+cwell VNEG VDD 42f
 
 * BITLINE PERIPHERY
-xprecharge PRE_b RBL VDD rbl_precharge
-xreference PRE_b VREF REF VDD VSS ref_sample
+xprecharge PRE_b CLAMP_b RBL VDD rbl_precharge
+xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
 xsense SAE RBL REF ONE_b ZERO_b VDD VSS sense_amp
 xlatch ONE_b ZERO_b DOUT VDD VSS data_latch
-xwrite DB WBL VDD VSS wbl_driver
+xwrite data_b WBL VDD VSS wbl_driver
 
 * WIRE LOADS
 * 45 um of metal 1 for each bitline at a 2.6 um cell pitch, about 0.11 fF/um,

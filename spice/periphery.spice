@@ -1,0 +1,106 @@
+.subckt periphery CLK A0 A1 A2 A3 RE WE TM CLOCK LOAD PRE_b SAE CLAMP_b
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ VREF VDD VDDH VNEG VSS
+
+* CLOCK
+xclock CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
+
+* INPUT REGISTERS
+xaddress0 CLOCK A0 VSS VSS VDD VDD address0 sky130_fd_sc_hd__dfxtp_1
+xaddress1 CLOCK A1 VSS VSS VDD VDD address1 sky130_fd_sc_hd__dfxtp_1
+xaddress2 CLOCK A2 VSS VSS VDD VDD address2 sky130_fd_sc_hd__dfxtp_1
+xaddress3 CLOCK A3 VSS VSS VDD VDD address3 sky130_fd_sc_hd__dfxtp_1
+xread CLOCK RE VSS VSS VDD VDD read sky130_fd_sc_hd__dfxtp_1
+xwrite CLOCK WE VSS VSS VDD VDD write sky130_fd_sc_hd__dfxtp_1
+
+* DATA LOAD ENABLE
+* High in write and idle cycles; drives the select of all 16 data registers
+xload_select WE RE VSS VSS VDD VDD load_select sky130_fd_sc_hd__or2b_1
+xload_buffer load_select VSS VSS VDD VDD LOAD sky130_fd_sc_hd__buf_4
+
+* CONTROL
+xtiming CLOCK read write PRE_b RWL_EN WWL_EN SAE CLAMP_b VDD VSS timing_control
+xdecoder address0 address1 address2 address3
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 VDD VSS
++ row_decoder
+
+* WORDLINE DRIVERS
+xrwl0 SEL0 RWL_EN RWL0 VDD VSS rwl_driver
+xwwl0 SEL0 WWL_EN WWL0 VDD VDDH VLOW VSS wwl_driver
+xrwl1 SEL1 RWL_EN RWL1 VDD VSS rwl_driver
+xwwl1 SEL1 WWL_EN WWL1 VDD VDDH VLOW VSS wwl_driver
+xrwl2 SEL2 RWL_EN RWL2 VDD VSS rwl_driver
+xwwl2 SEL2 WWL_EN WWL2 VDD VDDH VLOW VSS wwl_driver
+xrwl3 SEL3 RWL_EN RWL3 VDD VSS rwl_driver
+xwwl3 SEL3 WWL_EN WWL3 VDD VDDH VLOW VSS wwl_driver
+xrwl4 SEL4 RWL_EN RWL4 VDD VSS rwl_driver
+xwwl4 SEL4 WWL_EN WWL4 VDD VDDH VLOW VSS wwl_driver
+xrwl5 SEL5 RWL_EN RWL5 VDD VSS rwl_driver
+xwwl5 SEL5 WWL_EN WWL5 VDD VDDH VLOW VSS wwl_driver
+xrwl6 SEL6 RWL_EN RWL6 VDD VSS rwl_driver
+xwwl6 SEL6 WWL_EN WWL6 VDD VDDH VLOW VSS wwl_driver
+xrwl7 SEL7 RWL_EN RWL7 VDD VSS rwl_driver
+xwwl7 SEL7 WWL_EN WWL7 VDD VDDH VLOW VSS wwl_driver
+xrwl8 SEL8 RWL_EN RWL8 VDD VSS rwl_driver
+xwwl8 SEL8 WWL_EN WWL8 VDD VDDH VLOW VSS wwl_driver
+xrwl9 SEL9 RWL_EN RWL9 VDD VSS rwl_driver
+xwwl9 SEL9 WWL_EN WWL9 VDD VDDH VLOW VSS wwl_driver
+xrwl10 SEL10 RWL_EN RWL10 VDD VSS rwl_driver
+xwwl10 SEL10 WWL_EN WWL10 VDD VDDH VLOW VSS wwl_driver
+xrwl11 SEL11 RWL_EN RWL11 VDD VSS rwl_driver
+xwwl11 SEL11 WWL_EN WWL11 VDD VDDH VLOW VSS wwl_driver
+xrwl12 SEL12 RWL_EN RWL12 VDD VSS rwl_driver
+xwwl12 SEL12 WWL_EN WWL12 VDD VDDH VLOW VSS wwl_driver
+xrwl13 SEL13 RWL_EN RWL13 VDD VSS rwl_driver
+xwwl13 SEL13 WWL_EN WWL13 VDD VDDH VLOW VSS wwl_driver
+xrwl14 SEL14 RWL_EN RWL14 VDD VSS rwl_driver
+xwwl14 SEL14 WWL_EN WWL14 VDD VDDH VLOW VSS wwl_driver
+xrwl15 SEL15 RWL_EN RWL15 VDD VSS rwl_driver
+xwwl15 SEL15 WWL_EN WWL15 VDD VDDH VLOW VSS wwl_driver
+
+* TM is static and changes only with no access in progress, so it is not registered
+xvlow TM VLOW VDD VDDH VNEG VSS vlow_switch
+
+* ROW WIRE LOADS
+* 16 columns at a 3 um pitch, 50 um of metal 2 at about 0.12 fF/um for each wordline
+cwire_wwl0 WWL0 VSS 6f
+cwire_rwl0 RWL0 VSS 6f
+cwire_wwl1 WWL1 VSS 6f
+cwire_rwl1 RWL1 VSS 6f
+cwire_wwl2 WWL2 VSS 6f
+cwire_rwl2 RWL2 VSS 6f
+cwire_wwl3 WWL3 VSS 6f
+cwire_rwl3 RWL3 VSS 6f
+cwire_wwl4 WWL4 VSS 6f
+cwire_rwl4 RWL4 VSS 6f
+cwire_wwl5 WWL5 VSS 6f
+cwire_rwl5 RWL5 VSS 6f
+cwire_wwl6 WWL6 VSS 6f
+cwire_rwl6 RWL6 VSS 6f
+cwire_wwl7 WWL7 VSS 6f
+cwire_rwl7 RWL7 VSS 6f
+cwire_wwl8 WWL8 VSS 6f
+cwire_rwl8 RWL8 VSS 6f
+cwire_wwl9 WWL9 VSS 6f
+cwire_rwl9 RWL9 VSS 6f
+cwire_wwl10 WWL10 VSS 6f
+cwire_rwl10 RWL10 VSS 6f
+cwire_wwl11 WWL11 VSS 6f
+cwire_rwl11 RWL11 VSS 6f
+cwire_wwl12 WWL12 VSS 6f
+cwire_rwl12 RWL12 VSS 6f
+cwire_wwl13 WWL13 VSS 6f
+cwire_rwl13 RWL13 VSS 6f
+cwire_wwl14 WWL14 VSS 6f
+cwire_rwl14 RWL14 VSS 6f
+cwire_wwl15 WWL15 VSS 6f
+cwire_rwl15 RWL15 VSS 6f
+
+* DECOUPLING
+* MIM above the array and periphery. VDD holds within 20 mV from PRE_b release to SAE
+xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+xdecouple_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71
+.ends periphery
