@@ -30,14 +30,37 @@ check "bit 1 expected low" {[regexp {meas tran level find v\(dout1\) at=129.8n\n
 check "idle wordlines held to VNEG" {[regexp {let offset = v\(xmacro.wwl15\) - v\(vneg\)} $checks]}
 
 # TEST MODE RAIL
-# TM changes half a cycle before the cycle that carries it, so the check at the end of the
-# read (cycle 2) already sees VLOW back on VNEG. The generator adds a closing idle cycle.
+# TM changes half a cycle before the cycle that carries it and VLOW takes up to two cycles
+# to follow, so a wordline is held to its rail only where TM was steady for the cycles before
+# and after the check; between, it must lie between the rails.
 check "test-mode pattern runs" {[generate vectors_test_mode.pattern] == 0}
 set checks [slurp [file join $out vectors_test_mode.checks.spice]]
 set blocks [regexp -all -inline {\* \w+ row \d+ at [0-9.]+n\n[^*]*} $checks]
-check "four cycles checked, with the closing idle" {[llength $blocks] == 4}
-check "idle in test mode held to ground" {[regexp {let offset = v\(xmacro.wwl0\) - 0\n} [lindex $blocks 0]]}
-check "read before leaving test mode held to VNEG" {[regexp {let offset = v\(xmacro.wwl0\) - v\(vneg\)} [lindex $blocks 1]]}
+check "six cycles checked, with the closing idle" {[llength $blocks] == 6}
+check "first idle after TM rises lies between the rails" {[regexp {if level lt -0.05 or high gt 0.05} [lindex $blocks 0]]}
+check "second idle in test mode held to ground" {[regexp {let offset = v\(xmacro.wwl0\) - 0\n} [lindex $blocks 1]]}
+check "read before leaving test mode lies between the rails" {[regexp {if level lt -0.05 or high gt 0.05} [lindex $blocks 2]]}
+check "second idle after leaving held to VNEG" {[regexp {let offset = v\(xmacro.wwl0\) - v\(vneg\)} [lindex $blocks 4]]}
+check "only the read counts a strobe" {[regexp {compose cycle_reads values 0 0 1 0 0 0\s} $checks]}
+check "TM rise and fall half a cycle before their first cycles" {[regexp {compose tm_changes values 95e-9 125e-9\s} $checks]}
+check "read one idle cycle after TM refused" {[generate vectors_short_setup.pattern] != 0}
+
+# ONE COLUMN
+check "one-column pattern runs" {[generate vectors_one_column.pattern] == 0}
+set checks [slurp [file join $out vectors_one_column.checks.spice]]
+check "DOUT0 checked" {[regexp {v\(dout0\)} $checks]}
+check "DOUT1 not checked" {![regexp {v\(dout1\)} $checks]}
+check "no expectation for bit 1" {![regexp {read_expect1} $checks]}
+
+# LONG HOLD
+# Cycles at 100, 110 and, after the 1 ms hold that follows the idle, 1000120 ns: the read's
+# clock edge and its 0.1 ns rise keep their own times
+check "long-hold pattern runs" {[generate vectors_long_hold.pattern] == 0}
+set sources [slurp [file join $out vectors_long_hold.spice]]
+set checks [slurp [file join $out vectors_long_hold.checks.spice]]
+check "clock edge after the hold kept to 0.1 ns" {[string first "1000120n 0 1000120.1n {vdd}" [regsub -all {\n\+} [lindex [regexp -inline -line {^vsource_clk .*(\n\+.*)*} $sources] 0] ""]] >= 0}
+check "read checked at the end of its cycle" {[regexp {meas tran level find v\(dout0\) at=1000129.8n} $checks]}
+check "hold recorded in seconds" {[regexp {compose hold_starts values 120e-9\s} $checks] && [regexp {compose hold_ends values 1000120e-9\s} $checks]}
 
 # BROKEN PATTERNS
 check "bad word refused" {[generate vectors_bad_word.pattern] != 0}

@@ -1,2 +1,5 @@
-* Top of the device-limit test
-xdut d g s b h t soa_pair
+* Device under test alone, as a bench's macro file holds it: no supplies, one load
+xdut g1 g2 g3 g4 d4 d5
++ high anode cathode soa_block
+xcell a 0 0 vdd vdd y sky130_fd_sc_hd__buf_1
+cload y 0 10f

@@ -1,0 +1,39 @@
+device-limit check, every class, thin NMOS first device worst of all: margin -0.05 V
+* Expected: thin_nmos -0.05 xthin_a, thin_pmos 0.35, thick_nmos 0.5, thick_pmos 0.1 (drain forward),
+* well_diode 0.5, cell_nmos 0.15 x0, cell_pmos 0.1 x1 (drain forward)
+vg1 g1 0 2.0
+vg2 g2 0 1.9
+vg3 g3 0 -1.6
+vg4 g4 0 5.0
+vd4 d4 0 1.0
+vd5 d5 0 2.9
+vhigh high 0 3.0
+vanode anode 0 -0.5
+vcathode cathode 0 0
+va a 0 0.05
+vvdd vdd 0 1.8
+vy y 0 0
+vinner xcell.a_27_47 0 1.8
+.control
+tran 10p 1n
+.endc
+.include soa.spice
+.control
+echo "soa_margin_v = $&soa_margin"
+echo "soa_worst: $soa_worst"
+echo "soa_margin_thin_nmos_v = $&soa_margin_thin_nmos"
+echo "soa_worst_thin_nmos: $soa_worst_thin_nmos"
+echo "soa_margin_thin_pmos_v = $&soa_margin_thin_pmos"
+echo "soa_worst_thin_pmos: $soa_worst_thin_pmos"
+echo "soa_margin_thick_nmos_v = $&soa_margin_thick_nmos"
+echo "soa_worst_thick_nmos: $soa_worst_thick_nmos"
+echo "soa_margin_thick_pmos_v = $&soa_margin_thick_pmos"
+echo "soa_worst_thick_pmos: $soa_worst_thick_pmos"
+echo "soa_margin_well_diode_v = $&soa_margin_well_diode"
+echo "soa_worst_well_diode: $soa_worst_well_diode"
+echo "soa_margin_cell_nmos_v = $&soa_margin_cell_nmos"
+echo "soa_worst_cell_nmos: $soa_worst_cell_nmos"
+echo "soa_margin_cell_pmos_v = $&soa_margin_cell_pmos"
+echo "soa_worst_cell_pmos: $soa_worst_cell_pmos"
+.endc
+.end
