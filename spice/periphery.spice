@@ -98,8 +98,9 @@ cwire_wwl15 WWL15 VSS 6f
 cwire_rwl15 RWL15 VSS 6f
 
 * DECOUPLING
-* MIM above the array and periphery. VDD holds within 20 mV from PRE_b release to SAE
-xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+* MIM above the array and periphery. 4 pF on VDD holds its step from PRE_b release to SAE at
+* 9.0 mV at ss, against 8.3 mV with 20 pF and a 20 mV budget
+xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 xdecouple_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71
