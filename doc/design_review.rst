@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification, the plan and the locked limits. They worked concrete cases by hand from
 the kit's model cards and ran no simulation. A second review of the plan added two cases
-(R1 and R2). Every fix below is in the design or the plan, and no limit was eased.
+(R1 and R2). The first cut was then reviewed from its netlists, from a function run at tt
+with the read path, wordlines, VLOW and supply currents saved, and from an independent
+scan of every device's voltages in a function run at ff (L1 to L13). Every fix below is
+in the design or the plan, and no limit was eased. Where our fix differs from the one the
+review proposed, the row says so.
 
 The last column names the row, bench or run that covers each finding, and its state in
 this revision. "Pending" means the check exists but is not met yet, or is not built; the
@@ -135,3 +139,81 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - The sequencer writes a word to every row and drives its complement on DIN through
        the hold, then repeats with the inverted word; the model's droop depends on WBL
      - self-test sequencer and model (not built yet, listed as pending)
+   * - L1
+     - The read strobe re-arms
+     - RWL back at VDD recharged the replica bitline, SAE reset and RWL_EN fired again: three strobes a read, 16.6 pC of VDD charge a read against 1.6 pC a write
+     - serious
+     - A latch set by the replica trip and reset only in the precharge phase holds RWL_EN low, so the strobe fires once a read
+     - function and function_long count SAE pulses in every cycle (one in a read, none otherwise). Power bench at tt
+   * - L2
+     - RBL floats above VDD
+     - PRE_b followed CLK in every cycle, so RBL floated in writes and followed WBL: 271 mV above VDD at a write edge, 2.115 V across MR of a cell holding 0
+     - serious
+     - The precharge is released in read cycles only. A strong clamp (CLAMP_b, 4 um) holds RBL, and its twin holds REF, in write and idle cycles and in the low clock phase, and lets go before the weak precharge releases. SAE ends while RBL still floats, which differs from the review's fix: falling on a clamped RBL returned the pair's channel charge through the clamp and lifted RBL 43 to 47 mV
+     - device_voltage row (function bench), worst margin of each device class printed
+   * - L3
+     - The 0 reaches the strobe 150 mV from the reference
+     - The reference capacitance was 30 fF against 15.9 fF of RBL, so kickback and injection were not common-mode. The offset bench loaded both inputs with equal MIMs
+     - serious
+     - Reference MIM, switches and sense input equal the RBL as built (13.9 fF each, small signal at tt). Input pair 1 um2
+     - offset bench with each RBL on its column's real network. Retention bench prints the separation of a 1 and of a 0 apart
+   * - L4
+     - Test-mode entry takes two cycles
+     - VLOW reached ground 10.7 ns after TM rose, and the check expected it within half a cycle: 16 wordlines counted off their rail
+     - serious
+     - TM has a setup time of two idle cycles. The vector generator refuses an access sooner, and holds idle wordlines to their rail only where TM was steady
+     - vector generator tests, and the wordline checks of function and function_long
+   * - L5
+     - VLOW forward-biases its wells at power-up
+     - VLOW rose to +0.767 V in the VDD-first ramp with both switches off
+     - serious
+     - Power-up is VNEG, then VDDH, then VDD, in every macro bench. MIMs give the VDDH latches their power-up state so the VNEG switch holds VLOW from early in the VDDH ramp. The VSS switch moved to the VNEG p-well, since wordline falls in test mode lift VLOW above VSS
+     - device_voltage row over the ramp. Other orders run once on the periphery bench (doc/power_up.rst)
+   * - L6
+     - Macro runs too slow to close corners
+     - function took 9.5 minutes, function_long 22, retention and testmode never finished
+     - serious
+     - Periphery and sixteen columns split. Retention and test mode on a slice of one column. KLU on the whole macro. The main cause was VLOW conducting forward in the ramp (L5), which took 12 Newton iterations a point
+     - per-bench wall times printed by CI
+   * - L7
+     - Neighbouring slices never extracted together
+     - Sixteen copies of one extracted slice miss the coupling between adjacent slices' edge lines
+     - serious
+     - Quiet rails on both long edges of the slice, to be drawn with the layout
+     - column slice layout (not drawn yet, pending)
+   * - L8
+     - Separation budget has no room for VREF error
+     - A 1 at 300 mV and a 0 at 100 mV below VDD leave exactly 100 mV
+     - serious
+     - Strobe targets: a 1 at least 320 mV below VDD, a 0 at most 80 mV below
+     - retention bench, separation of each value
+   * - L9
+     - An analog row driven by bench sources measures the bench
+     - On the slice alone RWL and SAE would come at a fixed delay
+     - serious
+     - The slice bench holds the periphery, so the strobe comes from timing_control and its replica
+     - retention bench on the slice
+   * - L10
+     - VNEG current averaged over the wrong window
+     - 280 to 470 ns held 2 of 17 writes and the test-mode change. The pw2dn card does carry a series resistance
+     - moderate
+     - Normal-mode currents and the charge of each test-mode change printed apart. The pw2dn model's 0.9 nohm puts about 1 uA of false current on VNEG, which was most of the 10.3 uA printed. The well junctions are now capacitors of the card's value
+     - function bench, and one run without the well junctions (doc/failures.rst)
+   * - L11
+     - SN droop budget inconsistent
+     - 3 pA for 1 ms on 7 fF is 0.43 V
+     - moderate
+     - SN at least 7.5 fF. The cell has 20.5 fF
+     - retention bench
+   * - L12
+     - VDD decoupling five times the array
+     - 100 um by 100 um of MIM where 2 pF was budgeted
+     - moderate
+     - VDD decoupling cut to 4 pF (a 45 um square MIM, 2,025 um2), sized by a function run at ss: the step from PRE_b release to SAE is 9.0 mV, against 8.3 mV with 20 pF. VDDH, VNEG and VREF keep the plan's values (2, 2 and 10 pF) and are not sized down by a run yet
+     - function bench at ss (VDD step from PRE_b release to SAE), pending list
+   * - L13
+     - Device-voltage check blind to most of the macro
+     - Level-shifter nodes at -0.51 to -0.55 V, 2.26 V across a decoder device, 790 kit-cell transistors unchecked
+     - serious
+     - Kit cells simulated from their extracted layout (junction areas) and checked. The worst margin of each device class printed. Shifter inputs turn off after make, the decoder has no series stacks, the sense latch resets XA and XB below VDD
+     - device_voltage row, by class

@@ -33,17 +33,94 @@ Level shifters crowbar while VDD is absent
   step too small. A weak keeper on the shifter's output now holds it while VDD is absent,
   in wwl_driver and in vlow_switch.
 
-Phantom current from an n+ to p-well diode model
+Phantom current from the well diode models
   The first cut carried the well diodes as sky130_fd_pr__diode_pw2nd_05v5, whose series
   resistance of about 1 nohm makes ngspice inject 0.2 to 1.7 uA into a node not held by a
   source, and put VLOW 6 mV below VNEG at rest. That diode is also the wrong junction. The
-  wells now carry the p-well to deep n-well model
-  sky130_fd_pr__model__parasitic__diode_pw2dn, which has no such resistance.
+  wells then carried the p-well to deep n-well model
+  sky130_fd_pr__model__parasitic__diode_pw2dn, on the belief that it has no such
+  resistance. It has the same: its card gives rs = 900e-12 ohm. At 2 V reverse bias, with
+  its anode fed through the 100 ohm of VNEG, one column's well (84 um2) draws 1.1 uA at the
+  operating point and 0.84 uA in transient, where the card's own leakage is about 2 fA
+  and gmin adds 2 pA. We reran the first cut's function bench at tt once with the well
+  diodes left out: VNEG carried 4.2 uA out of the pin over 280 to 470 ns, where the run
+  with them had printed 10.3 uA the other way, and 16.8 uA over the writes (110 to
+  360 ns), the wordlines' return charge. It also
+  pulled VLOW up to 0.12 V below VNEG at a TM change, and stalled the supply ramp while
+  VLOW conducted forward (see the run-time note). Each well junction is now a capacitor of
+  the value that the pw2dn card gives at 2 V reverse bias (42 fF a column well, 13 fF a
+  wordline driver's VLOW well, 88 fF under the VLOW switches), and the function bench
+  checks the wells' bias against VDD itself. The card's femtoampere leakage is left out.
 
 Switch gate coupling pulls VLOW below VNEG
   When TM rises, MVNEG's gate coupling pulled the floating VLOW 15 mV below VNEG. A 2 um by
   2 um MIM from the inverted gate sense node to VLOW cancels most of it, with a slower
   gate pull-down, and the dip is now 4 mV.
+
+VLOW lifted at power-up
+  With VDD first, VLOW floated while VDDH was absent, and its wells, whose junctions to the
+  deep n-well on VDD are most of its capacitance, carried it up with VDD to +0.77 V. We
+  now power up VNEG, then VDDH, then VDD, and MIM capacitors give each latch of the VDDH
+  domain its power-up state, so the VNEG switch is on early in the VDDH ramp and VLOW sits
+  on VNEG before VDD moves. The same capacitors hold EN, EN_B and TM_B below an absent
+  VDD, whose coupling had stopped the ramp on time step too small.
+
+Level-shifter nodes below VSS
+  The first stage of each shifter held its low node with an NMOS that was turning off
+  while the other side swung 3.3 V and coupled in through the cross-coupled PMOS gate:
+  HIGH_B reached -0.51 V in every wwl_driver and -0.55 V in vlow_switch, where the raw TM
+  edge also coupled in. The holding input now turns off slowly, after the other side has
+  switched (vlow_switch has a delayed TM_D for it), and small MIMs stiffen the weak nodes.
+  The undershoot is 20 to 150 mV on the block bench, not yet zero.
+
+Decoder stack node past the rail
+  When both inputs of a series NAND stack fell together, its middle node was driven to
+  -0.4 V, and the output then rose, putting 2.26 V across one device. The decoder now has
+  no series stacks, so every node is driven at all times, and the wwl_driver NAND lost
+  its stack node the same way.
+
+VSS switch junction forward-biased in test mode
+  The VSS switch's drain on VSS sat in the VLOW p-well. In test mode every wordline fall
+  lifts VLOW 60 to 80 mV above VSS, which forward-biases that junction, whatever the
+  drive. The switch now sits in the VNEG p-well, where both its terminals stay at or
+  above its body.
+
+Read path
+---------
+
+The read strobe re-armed
+  RWL_EN was window AND read AND NOT SAE. When RWL returned to VDD, the read cell's MR
+  recharged the replica bitline, the trip inverter reset SAE, and RWL_EN fired again,
+  three times in each read. A latch that only the precharge phase resets now holds RWL_EN
+  low once the replica trips. On the column bench a read fell from 13.3 pC to 4.2 pC of
+  VDD charge.
+
+Sense reset on a clamped bitline
+  With SAE falling while the precharge held RBL, the input pair's channel charge came back
+  through the 1.5 kohm of the precharge and lifted RBL 43 to 47 mV above VDD. SAE is now a
+  pulse that ends while RBL still floats, so the charge returns to where it came from
+  (0.4 mV for a 1), and only then does the precharge restore RBL.
+
+Reference capacitance unlike the bitline's
+  The reference was 30 fF against an RBL of 15.9 fF, so kickback and release injection
+  moved REF further than RBL, and a 0 reached the strobe 150 to 182 mV from REF. With the
+  pair at 1 um2 and the reference MIM at 2.2 um by 2.2 um both are 13.9 fF (small signal,
+  100 MHz, tt), and a 0 separates by 203 mV on the column bench.
+
+Latch node above VDD
+  Resetting the sense amplifier's XA and XB to VDD left its latch NMOS 60 mV inside the
+  body limit, and the strobe lifted XA 128 mV above VDD. XA and XB now reset through the
+  latch pair to VDD less a threshold, 1.58 V at most at ff.
+
+RBL above VDD at write edges
+  With the precharge released only in reads, RBL still followed each WBL edge through the
+  2 fF between them, 94 to 107 mV above VDD, because the 1 um precharge device is weak. A
+  wider precharge injects more charge at its release, 10 to 114 mV at ff, and a slower
+  write driver let WWL coupling move WBL to -0.30 V, which forward-biases the write
+  transistors' junctions. We added a strong clamp (CLAMP_b, 4 um) beside the precharge on
+  RBL, and the same device on REF, which holds in write and idle cycles and in the low
+  clock phase and lets go at the clock rise of a read, a nanosecond before the weak
+  precharge releases.
 
 Macro and benches
 -----------------
@@ -82,19 +159,47 @@ Wordline rail checked against the wrong test-mode state
   cycle's TM, and the generator's test covers it.
 
 Macro runs far over the 5-minute target
-  A macro run at one corner was planned at under 5 minutes on one core. The whole array
-  holds about 2,300 kit transistors, each a subcircuit that carries its own copies of the
-  model bins, and one Newton iteration costs about 28 ms, so a 10 ns cycle takes about 10 s
-  alone and twice that with eight runs sharing the machine. The function pattern (36
-  cycles) took about 13 minutes alone at typical, and the 2 ms retention run did not
-  finish in 30 minutes. KLU and gear integration were tried on the supply ramp and were
-  slower. Not fixed: the benches carry time limits sized so that the whole sign-off fits
-  CI, and a run that passes its limit fails its row.
+  A macro run at one corner was planned at under 5 minutes on one core, and the function
+  pattern took about 13 minutes alone at typical. Measured on the first cut at tt with one
+  thread, the first 60 ns (the supply ramp) needed 4,040 Newton iterations for 337 time
+  points, about 12 a point, and cost as much as 300 ns of accesses. The cause was VLOW
+  floating in the ramp: the VDD ramp lifted it through the deep n-well until its p-well
+  diodes (sky130_fd_pr__model__parasitic__diode_pw2dn, with the kit card's series
+  resistance of 0.9 nohm) conducted forward, and ngspice then struggled to converge on
+  every step. With the kit cells simulated from their layout the same 120 ns ran over
+  6 minutes. Leaving out only the 17 diodes on VLOW, as a diagnostic, brought it to 27 s
+  (1,848 iterations), and without any well diode the 60 ns ramp took 646 iterations. The
+  repair is the power-up sequence below, which holds VLOW on VNEG from the start. We also
+  split the macro into the periphery and sixteen columns, so that retention, read
+  separation and the test-mode ratio run on a slice of one column, and the macro decks
+  use KLU, which factored the whole macro four times faster than Sparse (63 s against
+  90 s for the first 120 ns). KLU had stalled on the slice too, but only while the VLOW
+  wells conducted: with the repaired power-up it ran the slice's first 200 us in 84 s
+  against 100 s for Sparse, with the same 12,541 iterations.
 
 Wordlines late to the test-mode rail
-  The function_long run at typical reads every DOUT bit right but counts all 16 idle WWLs
-  off their rail at the end of the cycle in which TM rises. TM is applied half a cycle
+  The function_long run at typical read every DOUT bit right but counted all 16 idle WWLs
+  off their rail at the end of the cycle in which TM rose. TM is applied half a cycle
   before that cycle ends, and the VNEG switch opens on a deliberately slow edge, so 4.8 ns
-  later VLOW is still on its way from VNEG to ground. Not fixed yet. Either TM must be
-  applied a whole idle cycle ahead of the check, which the datasheet would then state as
-  a setup time for TM, or the switch must move VLOW within half a cycle.
+  later VLOW was still on its way from VNEG to ground. TM now has a setup time of two idle
+  cycles: the vector generator refuses a pattern with an access sooner after a TM change,
+  and holds an idle wordline to its rail only where TM was steady for the cycles before and
+  after the check. In between, the wordline must lie between the two rails.
+
+Millisecond times lost their edges
+  The vector generator wrote times with %g, so a pin edge at 1,000,095.1 ns after a 1 ms
+  hold came out as 1.0001e+06 ns and the 0.1 ns edges of the retention and test-mode
+  patterns collapsed, and the checks asked for a time past the end of the run. Times are
+  now written as plain nanoseconds, and the generator's test covers a 1 ms hold. In the
+  same way ngspice keeps only six digits when it expands a control variable, so the
+  retention bench finds the reference and bitline at the k-th SAE pulse, not at a time.
+
+Device-limit check keyed by expression alone
+  The generated check kept one limit for each voltage expression, so where one pair was the
+  gate-drain of one device and the drain-source of another, only the first limit seen was
+  held. Checks are now keyed by expression and device class and keep the tighter limit.
+
+Device-limit check slow on a large run
+  ngspice finds a vector by walking every vector of the plot, and the macro run holds about
+  17,500, so each of the 9,300 checks took 13.5 ms. The check now keeps its own scalars in a
+  scratch plot, 2.6 ms a check.

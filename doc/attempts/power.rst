@@ -16,3 +16,9 @@ Row power: average power from VDD and VDDH, alternate checkerboard write and rea
        replica strobe near half VDD
      - power bench, tt, schematic, ``signoff sim signoff/phegainram.toml power --corner tt``
      - 1.649 mW (VDD 1.595 mW, VDDH 0.054 mW, static under 1 uW)
+   * - 2
+     - One-shot strobe: a latch holds RWL_EN low from the replica trip to the precharge
+       phase, so each read fires the wordline and the latches once, where the first cut
+       fired them three times
+     - power bench, tt, schematic, ``signoff sim signoff/phegainram.toml power --corner tt``
+     - 0.888 mW (VDD 0.795 mW, VDDH 0.093 mW, static 0.9 uW), met

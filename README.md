@@ -14,8 +14,8 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
                |     |       |                      |
         +------v-----v--+    |     +----------------v-------------+
  CLK -->| input regs    |--->|---->| 16 columns                   |
-        | timing_control|  PRE_b   |  16 x gain_cell  ref_sample  |
-        +--+--------+---+  SAE     |  rbl_precharge   wbl_driver  |
+        | timing_control| PRE_b SAE|  16 x gain_cell  ref_sample  |
+        +--+--------+---+ CLAMP_b  |  rbl_precharge   wbl_driver  |
            |        |              |  sense_amp       data_latch  |--> DOUT[15:0]
    +-------v--+  +--v-----------+  +------------------------------+
    |row_decoder|->| 16 wwl_driver|==WWL[15:0] (VLOW..VDDH)===^
@@ -29,33 +29,40 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), at the typical corner
-(tt, 1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C unless named), from bench runs made while
-designing with `signoff sim signoff/phegainram.toml BENCH --corner tt`. The whole sign-off
-run writes its own table to spec/table.md; rows not met are in signoff/pending.
+Every figure below is from the schematic (no layout is drawn yet), simulated at the typical
+corner (tt, 1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C unless the row names another temperature)
+with `signoff sim signoff/phegainram.toml BENCH --corner tt`, and the same figures come out
+of the whole sign-off run that CI makes, which writes its own table to spec/table.md. Rows
+not met, and the corners not closed yet, are in signoff/pending.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure at tt | Bench |
 |---|---|---|---|
-| read_access | at most 5 ns | 1.95 ns at tt; 1.51 to 2.59 ns over the corners at 0 and 70 C that finished, ss at 0 C did not finish in 20 minutes | access |
-| function (wrong DOUT bits) | 0 | 0 | function, tt |
-| function_typical | 0 errors | 16 errors, every DOUT bit right (see below) | function_long, tt |
-| device_voltage | at least 0 V | -0.77 V, VLOW forward-biased during the supply ramp | function, tt |
-| sense_offset, 3 sigma band | within 30 mV | -13.8 to +14.4 mV (mean 0.29, sigma 4.71 mV, 30 samples) | offset, tt |
-| power | at most 1.5 mW | 1.65 mW | power, tt |
-| retention, read_separation | 0 errors, at least 100 mV | no figure: the run did not finish in 30 minutes | retention, tt, 70 C |
-| test_mode_droop | at least 10 | no figure: the run did not finish in 30 minutes | testmode, tt |
+| function_typical | 0 errors | 0 (DOUT, idle wordlines, switch overlap, strobe count) | function_long |
+| function | 0 errors | 0 | function |
+| device_voltage | at least 0 V | -0.381 V, a kit mux node of a data register 0.48 V above VDD | function |
+| read_access | at most 5 ns | 2.81 ns at 27 C, 2.81 ns at 0 C, 2.83 ns at 70 C | access |
+| read_access_stretch | at most 3 ns | 2.81 ns | access |
+| read_separation | at least 100 mV | 179 mV (a 1 622 mV, a 0 179 mV), 70 C | retention, slice |
+| retention | 0 errors | 0, 70 C | retention, slice |
+| sense_offset, 3 sigma | within 30 mV | 1.1 mV without mismatch, and CI's 30-sample run gives the band | offset |
+| test_mode_droop | at least 10 | 29.1 (0.95 against 27.6 mV/ms) | testmode, slice |
+| power | at most 1.5 mW | 0.888 mW (VDD 0.795 mW, VDDH 0.093 mW, static 0.9 uW) | power |
 
-The first function and function_long runs counted 16 idle wordlines off their rail where
-test mode is left, from a bench check that took the rail of the wrong cycle; that is fixed.
-The last function_long run counts the 16 wordlines at the end of the cycle in which TM
-rises: 4.8 ns after TM they are still moving from VNEG to ground, since the VNEG switch
-opens on a slow edge. The planted interlock fault, run alone on function_long at tt,
-counted 8 switch-overlap steps against none on the clean design. Internal VDD
-moved by at most 13.9 mV between PRE_b release and SAE, with a peak of 1.808 V. VNEG drew
-10.3 uA and VDDH 6.5 uA on average over the function pattern.
+Other figures of the same runs:
 
-Gain cell, from `make characterise` (doc/characterisation.rst): C_SN 20.5 fF; SN(1) after a
-write 1.77 V at tt and 1.67 V at ss; read current of a 1 191 uA at tt.
+| Figure | Value | Bench |
+|---|---|---|
+| VDD peak after the ramp, step from PRE_b release to SAE | 1.811 V, 9.5 mV | function |
+| VNEG and VDDH current in normal mode (writes and reads) | 25.9 uA out of the VNEG pin, 37.3 uA | function |
+| charge of a test-mode entry, VNEG and VDDH | 0.60 pC, 0.66 pC | function |
+| charge of a test-mode exit, VNEG and VDDH | 0.43 pC, 0.38 pC | function |
+| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 mV, 28.2 mV | retention, slice |
+
+The planted fault, tests/faults/vlow_interlock.patch, counted 13 switch-overlap steps in
+function_long at tt, so function_typical fails with it.
+
+Gain cell, from `make characterise` (doc/characterisation.rst): C_SN is 20.5 fF, SN(1) after a
+write is 1.77 V at tt and 1.67 V at ss, and the read current of a 1 is 191 uA at tt.
 
 ## Ports
 
@@ -65,10 +72,15 @@ write 1.77 V at tt and 1.67 V at ss; read current of a 1 191 uA at tt.
 | A0 to A3 | in | VDD | row address, A0 the least significant bit |
 | RE, WE | in | VDD | read and write enables, WE has priority |
 | DIN0 to DIN15 | in | VDD | write data, loaded in write and idle cycles only |
-| TM | in | VDD | test mode, static, changed with no access in progress |
+| TM | in | VDD | test mode, static, changed with no access in progress and two idle cycles before the next access |
 | DOUT0 to DOUT15 | out | VDD | latched read data, held until the next read |
 | VREF | in | analog | sense reference, VDD less 0.2 V |
 | VDD, VDDH, VNEG, VSS | supply | | 1.71 to 1.89 V, 3.13 to 3.47 V, -0.2 to -0.4 V, ground |
+
+## Power-up
+
+VNEG first, then VDDH, then VDD together with VREF and the logic inputs. VREF never leads
+VDD. doc/power_up.rst gives the reason and what the other orders do.
 
 ## Use
 
@@ -94,9 +106,9 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| spice/ | the column and the macro, hand-written SPICE |
-| bench/ | ngspice benches and the host harness they share |
+| spice/ | the periphery, the column and the macro, hand-written SPICE |
+| bench/ | ngspice benches, the host harness they share, and the macro and slice tops |
 | scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation |
 | tests/ | own tests, cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failures, characterisation |
+| doc/ | design review, failures, power-up, characterisation, attempt records |
