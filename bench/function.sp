@@ -1,5 +1,5 @@
 function: supply ramp, lone 1 and lone 0, a 0 read after its write, test mode entered and left
-* KLU factors the whole macro four times faster than Sparse; 63 s against 90 s for the first 120 ns
+* KLU, which factors the whole macro four times faster than Sparse: 63 s against 90 s for the first 120 ns
 .option klu
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
@@ -21,8 +21,8 @@ tran 0.5n $&t_stop
 .control
 * WELL JUNCTIONS
 * The p-wells on VNEG and VLOW are capacitors to the deep n-well in the netlist, so their
-* forward bias is checked here and counts in the least margin
-* Rounded to the 1 uV that ngspice resolves (vntol), since both sides start at 0 V
+* forward bias is checked here and counts in the least margin. Both sides start at 0 V, so
+* the margin is rounded to the 1 uV that ngspice resolves (vntol).
 let well_vneg = floor(vecmin(v(vdd) - v(vneg)) * 1e6 + 0.5) / 1e6
 let well_vlow = floor(vecmin(v(vdd) - v(xmacro.xperiphery.vlow)) * 1e6 + 0.5) / 1e6
 let soa_margin_well = well_vneg

@@ -1,5 +1,5 @@
 function_long: both checkerboards in every word, test mode entered and left
-* KLU factors the whole macro four times faster than Sparse; 63 s against 90 s for the first 120 ns
+* KLU, which factors the whole macro four times faster than Sparse: 63 s against 90 s for the first 120 ns
 .option klu
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice

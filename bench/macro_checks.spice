@@ -5,7 +5,8 @@ let current_vneg = abs(@m.xmacro.xperiphery.xvlow.xmvneg.msky130_fd_pr__nfet_g5v
 let current_vss = abs(@m.xmacro.xperiphery.xvlow.xmvss.msky130_fd_pr__nfet_g5v0d10v5[id])
 let current_min = (current_vneg + current_vss - abs(current_vneg - current_vss)) / 2
 let overlap = current_min gt 1e-6
-let overlap_steps = mean(overlap) * length(overlap)
+* Counts as mean times length, rounded: the product carries rounding error
+let overlap_steps = floor(mean(overlap) * length(overlap) + 0.5)
 let overlap_peak_ua = vecmax(current_min) * 1e6
 
 * STROBES
@@ -24,7 +25,7 @@ let index = 0
 while index lt length(cycle_edges)
   let start = cycle_edges[index]
   let inside = rises * (stamp gt start) * (stamp le start + 10e-9)
-  let pulses = mean(inside) * length(inside)
+  let pulses = floor(mean(inside) * length(inside) + 0.5)
   if pulses ne cycle_reads[index]
     let strobe_errors = strobe_errors + 1
     echo "$&pulses SAE pulses in the cycle at $&start"
