@@ -175,7 +175,11 @@ Macro runs far over the 5-minute target
   use KLU, which factored the whole macro four times faster than Sparse (63 s against
   90 s for the first 120 ns). KLU had stalled on the slice too, but only while the VLOW
   wells conducted: with the repaired power-up it ran the slice's first 200 us in 84 s
-  against 100 s for Sparse, with the same 12,541 iterations.
+  against 100 s for Sparse, with the same 12,541 iterations. In a whole CI run, with eight
+  runs sharing eight cores, a function run took up to 6.8 minutes and function_long 8.3.
+  A retention run on the slice took up to 5.1 minutes, over its 3-minute target: with gmin
+  and abstol at 1e-16 each of its 40 reads costs about 6 s, and the supply ramp and 17
+  writes 77 s.
 
 Wordlines late to the test-mode rail
   The function_long run at typical read every DOUT bit right but counted all 16 idle WWLs
@@ -193,6 +197,12 @@ Millisecond times lost their edges
   now written as plain nanoseconds, and the generator's test covers a 1 ms hold. In the
   same way ngspice keeps only six digits when it expands a control variable, so the
   retention bench finds the reference and bitline at the k-th SAE pulse, not at a time.
+
+Every read of the long pattern counted as a strobe error
+  The benches count SAE pulses and overlap steps as the mean of a 0/1 vector times its
+  length. Over the long pattern's 800 ns the product came out a hair under 1 for each read,
+  so function_long counted 35 strobe errors where each read had its one pulse. The counts
+  are now rounded to whole numbers.
 
 Device-limit check keyed by expression alone
   The generated check kept one limit for each voltage expression, so where one pair was the

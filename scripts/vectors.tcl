@@ -205,7 +205,7 @@ proc write_checks {file} {
     }
     # WORDLINE RAIL
     # TM for the next cycle is applied half a cycle before this one ends, and VLOW takes up to
-    # two cycles to reach the new rail; until then an idle WWL only has to lie between the rails
+    # two cycles to reach the new rail. Until then an idle WWL only has to lie between the rails.
     set next [expr {$index + 1 < [llength $cycles] ? $index + 1 : $index}]
     set before [expr {$index > 0 ? [dict get [lindex $cycles $index-1] tm] : 0}]
     set states [lsort -unique [list $before [dict get $cycle tm] [dict get [lindex $cycles $next] tm]]]

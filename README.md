@@ -29,53 +29,58 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated at the typical
-corner (tt, 1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C unless the row names another temperature)
-with `signoff sim signoff/phegainram.toml BENCH --corner tt`, and the same figures come out
-of the whole sign-off run that CI makes, which writes its own table to spec/table.md. Rows
-not met, and the corners not closed yet, are in signoff/pending.
+Every figure below is from the schematic (no layout is drawn yet). They come from one run
+of `.ci/run` on a clean clone, whose `signoff run` writes the same rows to
+build/signoff/phegainram/spec/table.md. The corners are those of the locked limits: tt
+(1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C), ss (1.71 V, 0 C), ff (1.89 V, 70 C), fs (1.71 V,
+0 C) and sf (1.89 V, 70 C), with each row's own temperature where it names one. Rows not
+met are in signoff/pending.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| function_typical | 0 errors | 0 (DOUT, idle wordlines, switch overlap, strobe count) | function_long |
-| function | 0 errors | 0 | function |
-| device_voltage | at least 0 V | -0.381 V, a kit mux node of a data register 0.48 V above VDD | function |
-| read_access | at most 5 ns | 2.81 ns at 27 C, 2.81 ns at 0 C, 2.83 ns at 70 C | access |
-| read_access_stretch | at most 3 ns | 2.81 ns | access |
-| read_separation | at least 100 mV | 179 mV (a 1 622 mV, a 0 179 mV), 70 C | retention, slice |
-| retention | 0 errors | 0, 70 C | retention, slice |
-| sense_offset, 3 sigma | within 30 mV | 1.1 mV without mismatch, and CI's 30-sample run gives the band | offset |
-| test_mode_droop | at least 10 | 29.1 (0.95 against 27.6 mV/ms) | testmode, slice |
-| power | at most 1.5 mW | 0.888 mW (VDD 0.795 mW, VDDH 0.093 mW, static 0.9 uW) | power |
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 (DOUT bits, idle wordlines, switch overlap, strobe count) | tt | function_long |
+| function | 0 errors | 0 at every corner | all five | function |
+| device_voltage | at least 0 V | -0.433 V, not met; -0.381 V at tt | sf | function |
+| read_access | at most 5 ns | 2.15 to 3.70 ns | worst ss, 0 C | access |
+| read_access_stretch | at most 3 ns | 2.80 ns | tt | access |
+| read_separation | at least 100 mV | 162 to 181 mV | worst sf, 70 C | retention, slice |
+| retention | 0 errors | 0 at every corner | all five, 70 C | retention, slice |
+| sense_offset, 3 sigma | within 30 mV | -26.6 to +23.3 mV (mean -1.7 mV, sigma 8.3 mV, 30 samples) | tt | offset |
+| test_mode_droop | at least 10 | 29.1 (0.95 against 27.6 mV/ms) | tt, 27 C | testmode, slice |
+| power | at most 1.5 mW | 0.890 mW (VDD 0.796 mW, VDDH 0.093 mW, static 0.6 uW) | tt | power |
 
-Other figures of the same runs:
+Other figures of the same run, at tt unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| VDD peak after the ramp, step from PRE_b release to SAE | 1.811 V, 9.5 mV | function |
-| VNEG and VDDH current in normal mode (writes and reads) | 25.9 uA out of the VNEG pin, 37.3 uA | function |
-| charge of a test-mode entry, VNEG and VDDH | 0.60 pC, 0.66 pC | function |
-| charge of a test-mode exit, VNEG and VDDH | 0.43 pC, 0.38 pC | function |
-| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 mV, 28.2 mV | retention, slice |
+| least device margin by class: thin NMOS, thin PMOS, thick NMOS, thick PMOS | -0.267, -0.207, -0.173, -0.172 V | function |
+| least device margin, kit cells' NMOS and PMOS | -0.252, -0.381 V | function |
+| VDD peak after the ramp, step from PRE_b release to SAE | 1.812 V, 10.5 mV (8.9 to 12.3 mV over the corners) | function |
+| VNEG and VDDH current in normal mode (writes and reads) | 26.1 uA out of the VNEG pin, 37.4 uA | function |
+| charge of a test-mode entry, VNEG and VDDH | 0.59 pC, 0.66 pC | function |
+| charge of a test-mode exit, VNEG and VDDH | 0.44 pC, 0.38 pC | function |
+| separation of a 1 and of a 0 at the strobe after the hold | 631 mV and 176 mV (549 and 162 mV at sf) | retention, slice |
+| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 and 28.2 mV (174 and 106 mV at sf) | retention, slice |
 
-The planted fault, tests/faults/vlow_interlock.patch, counted 13 switch-overlap steps in
-function_long at tt, so function_typical fails with it.
+The planted fault, tests/faults/vlow_interlock.patch, counted 12 switch-overlap steps in
+function_long at tt in the same run, so function_typical fails with it.
+
+Wall times of that run, eight ngspice processes sharing eight cores (seconds):
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| function (whole macro) | 5 | 406 | 1972 |
+| function_long (whole macro) | 1 | 498 | 498 |
+| access (whole macro) | 11 | 67 | 677 |
+| power (whole macro) | 1 | 244 | 244 |
+| retention (slice) | 5 | 304 | 1404 |
+| testmode (slice) | 1 | 49 | 49 |
+| offset | 30 | 70 | 1872 |
+
+The whole `.ci/run` took 25.6 minutes, with 112 minutes of simulation in all.
 
 Gain cell, from `make characterise` (doc/characterisation.rst): C_SN is 20.5 fF, SN(1) after a
 write is 1.77 V at tt and 1.67 V at ss, and the read current of a 1 is 191 uA at tt.
-
-## Ports
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| CLK | in | VDD | 100 MHz clock, accesses start at its rising edge |
-| A0 to A3 | in | VDD | row address, A0 the least significant bit |
-| RE, WE | in | VDD | read and write enables, WE has priority |
-| DIN0 to DIN15 | in | VDD | write data, loaded in write and idle cycles only |
-| TM | in | VDD | test mode, static, changed with no access in progress and two idle cycles before the next access |
-| DOUT0 to DOUT15 | out | VDD | latched read data, held until the next read |
-| VREF | in | analog | sense reference, VDD less 0.2 V |
-| VDD, VDDH, VNEG, VSS | supply | | 1.71 to 1.89 V, 3.13 to 3.47 V, -0.2 to -0.4 V, ground |
 
 ## Power-up
 
