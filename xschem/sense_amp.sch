@@ -25,13 +25,13 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair, 4 mV of the offset sigma} 340 40 0 0 0.2 0.2 {}
+T {input pair, 1 um2, 3.4 mV of offset sigma from the kit matching} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {input pair, 4 mV of the offset sigma} 640 40 0 0 0.2 0.2 {}
+T {input pair, 1 um2, 3.4 mV of offset sigma from the kit matching} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.3 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=ZERO_b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=ONE_b}
