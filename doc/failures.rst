@@ -45,9 +45,9 @@ Phantom current from the well diode models
   and gmin adds 2 pA. We reran the first cut's function bench at tt once with the well
   diodes left out: VNEG carried 4.2 uA out of the pin over 280 to 470 ns, where the run
   with them had printed 10.3 uA the other way, and 16.8 uA over the writes (110 to
-  360 ns), the wordlines' return charge. It also
-  pulled VLOW up to 0.12 V below VNEG at a TM change, and stalled the supply ramp while
-  VLOW conducted forward (see the run-time note). Each well junction is now a capacitor of
+  360 ns), the wordlines' return charge. The false current also pulled VLOW up to 0.12 V
+  below VNEG at a TM change, and stalled the supply ramp while VLOW conducted forward (see
+  the run-time note). Each well junction is now a capacitor of
   the value that the pw2dn card gives at 2 V reverse bias (42 fF a column well, 13 fF a
   wordline driver's VLOW well, 88 fF under the VLOW switches), and the function bench
   checks the wells' bias against VDD itself. The card's femtoampere leakage is left out.
@@ -120,7 +120,10 @@ RBL above VDD at write edges
   transistors' junctions. We added a strong clamp (CLAMP_b, 4 um) beside the precharge on
   RBL, and the same device on REF, which holds in write and idle cycles and in the low
   clock phase and lets go at the clock rise of a read, a nanosecond before the weak
-  precharge releases.
+  precharge releases. In one function run at tt, with RBL and every SN of the 16 columns
+  read from the saved vectors, no RBL rose more than 43 mV above VDD and no MR saw more than
+  1.882 V from RBL to SN, against 2.115 V in the first cut. The other corners were not
+  scanned this way.
 
 Macro and benches
 -----------------

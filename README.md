@@ -40,7 +40,7 @@ met are in signoff/pending.
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 (DOUT bits, idle wordlines, switch overlap, strobe count) | tt | function_long |
 | function | 0 errors | 0 at every corner | all five | function |
-| device_voltage | at least 0 V | -0.433 V, not met; -0.381 V at tt | sf | function |
+| device_voltage | at least 0 V | -0.433 V, not met (-0.381 V at tt) | sf | function |
 | read_access | at most 5 ns | 2.15 to 3.70 ns | worst ss, 0 C | access |
 | read_access_stretch | at most 3 ns | 2.80 ns | tt | access |
 | read_separation | at least 100 mV | 162 to 181 mV | worst sf, 70 C | retention, slice |
