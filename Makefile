@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 PATTERNS := $(filter-out tests/cases/vectors_%,$(wildcard tests/cases/*.pattern))
 VECTORS := $(patsubst tests/cases/%.pattern,build/vectors/%.spice,$(PATTERNS))
 MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
-KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 buf_4 clkbuf_8 dfxtp_1 inv_1 mux2_1 or2b_1)
+KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 
 .PHONY: all netlists benches sim signoff tests check characterise clean

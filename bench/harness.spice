@@ -20,7 +20,7 @@ xhost_vddh vddh_source vddh host_supply
 rhost_vneg vneg_source vneg 100
 rhost_vref vref_source vref 1k
 
-* PIN DRIVERS
+* CONTROL PIN DRIVERS
 xdrive_clk source_clk 0 0 pins_source pins_source clk sky130_fd_sc_hd__buf_2
 xdrive_a0 source_a0 0 0 pins_source pins_source a0 sky130_fd_sc_hd__buf_2
 xdrive_a1 source_a1 0 0 pins_source pins_source a1 sky130_fd_sc_hd__buf_2
@@ -29,19 +29,3 @@ xdrive_a3 source_a3 0 0 pins_source pins_source a3 sky130_fd_sc_hd__buf_2
 xdrive_re source_re 0 0 pins_source pins_source re sky130_fd_sc_hd__buf_2
 xdrive_we source_we 0 0 pins_source pins_source we sky130_fd_sc_hd__buf_2
 xdrive_tm source_tm 0 0 pins_source pins_source tm sky130_fd_sc_hd__buf_2
-xdrive_din0 source_din0 0 0 pins_source pins_source din0 sky130_fd_sc_hd__buf_2
-xdrive_din1 source_din1 0 0 pins_source pins_source din1 sky130_fd_sc_hd__buf_2
-xdrive_din2 source_din2 0 0 pins_source pins_source din2 sky130_fd_sc_hd__buf_2
-xdrive_din3 source_din3 0 0 pins_source pins_source din3 sky130_fd_sc_hd__buf_2
-xdrive_din4 source_din4 0 0 pins_source pins_source din4 sky130_fd_sc_hd__buf_2
-xdrive_din5 source_din5 0 0 pins_source pins_source din5 sky130_fd_sc_hd__buf_2
-xdrive_din6 source_din6 0 0 pins_source pins_source din6 sky130_fd_sc_hd__buf_2
-xdrive_din7 source_din7 0 0 pins_source pins_source din7 sky130_fd_sc_hd__buf_2
-xdrive_din8 source_din8 0 0 pins_source pins_source din8 sky130_fd_sc_hd__buf_2
-xdrive_din9 source_din9 0 0 pins_source pins_source din9 sky130_fd_sc_hd__buf_2
-xdrive_din10 source_din10 0 0 pins_source pins_source din10 sky130_fd_sc_hd__buf_2
-xdrive_din11 source_din11 0 0 pins_source pins_source din11 sky130_fd_sc_hd__buf_2
-xdrive_din12 source_din12 0 0 pins_source pins_source din12 sky130_fd_sc_hd__buf_2
-xdrive_din13 source_din13 0 0 pins_source pins_source din13 sky130_fd_sc_hd__buf_2
-xdrive_din14 source_din14 0 0 pins_source pins_source din14 sky130_fd_sc_hd__buf_2
-xdrive_din15 source_din15 0 0 pins_source pins_source din15 sky130_fd_sc_hd__buf_2

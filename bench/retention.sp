@@ -16,7 +16,8 @@ retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped h
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 
 .control
-tran 1u $&t_stop
+* Steps of up to 10 us in a hold, where SN moves by millivolts over the whole millisecond
+tran 1u $&t_stop 0 10u
 .endc
 
 .include $ROOT/build/vectors/retention.checks.spice

@@ -2,14 +2,14 @@
 * The periphery and column 0, with the load of the other fifteen columns on every line that
 * crosses them. Each load is one device as wide as the fifteen it stands for. VREF samples
 * onto column 0's reference alone, behind the macro's 10 pF of decoupling.
-.subckt slice CLK A0 A1 A2 A3 RE WE TM DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 VREF VDD VDDH VNEG VSS
-xperiphery CLK A0 A1 A2 A3 RE WE TM CLOCK LOAD PRE_b SAE CLAMP_b
+.subckt slice CLK A0 A1 A2 A3 RE WE TM DIN0 DOUT0 VREF VDD VDDH VNEG VSS
+xperiphery CLK A0 A1 A2 A3 RE WE TM DATA_CLOCK PRE_b SAE CLAMP_b
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + VREF VDD VDDH VNEG VSS periphery
 xcolumn0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PRE_b SAE CLAMP_b CLOCK LOAD DIN0 VREF DOUT0 VDD VNEG VSS column
++ PRE_b SAE CLAMP_b DATA_CLOCK DIN0 VREF DOUT0 VDD VNEG VSS column
 
 * WORDLINE LOADS
 * Fifteen MW gates on each WWL, and on each RWL fifteen MR holding a 1 with RBL at VDD, which
@@ -49,22 +49,20 @@ xread_load15 VDD VDD RWL15 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
 
 * CONTROL LOADS
 * Fifteen columns' precharge and reference switches on PRE_b and CLAMP_b, sense enables on
-* SAE, data register clock and select pins on CLOCK and LOAD
+* SAE, data register clock pins on DATA_CLOCK
 xprecharge_load VDD PRE_b VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=30
 xclamp_load VDD CLAMP_b VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=30
 xsense_load_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=15
 xsense_load_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=0.15 nf=60
-xclock_load_n VSS CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15
-xclock_load_p VDD CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15
-xselect_load_n VSS LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=30
-xselect_load_p VDD LOAD VDD VDD sky130_fd_pr__pfet_01v8_hvt W=12.6 L=0.15 nf=30
+xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15
+xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column
 cwell_load VNEG VDD 635f
 .ends slice
 
-xmacro clk a0 a1 a2 a3 re we tm
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 vref vdd vddh vneg 0 slice
+* Column 0's data pin alone: the other fifteen DIN pins have no column behind them here
+xdrive_din0 source_din0 0 0 pins_source pins_source din0 sky130_fd_sc_hd__buf_2
+xmacro clk a0 a1 a2 a3 re we tm din0 dout0 vref vdd vddh vneg 0 slice
 cload0 dout0 0 10f

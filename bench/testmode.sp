@@ -14,7 +14,8 @@ testmode: droop rate of a stored 1 in the slice with TM low and TM high through 
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
 
 .control
-tran 1u $&t_stop
+* Steps of up to 10 us in a hold, where SN moves by millivolts over the whole millisecond
+tran 1u $&t_stop 0 10u
 .endc
 
 .include $ROOT/build/vectors/testmode.checks.spice

@@ -184,6 +184,30 @@ Macro runs far over the 5-minute target
   and abstol at 1e-16 each of its 40 reads costs about 6 s, and the supply ramp and 17
   writes 77 s.
 
+Slice and function_long runs still over target after the split
+  A retention run took 309 s and a function_long run 487 s at tt, two runs sharing the
+  machine. ``rusage`` put three quarters of the retention run in device evaluation, over
+  15,466 time points. A write cycle took 73 points and a read 134, and each hold 110, of
+  which 48 were at the 1 us step cap. After every read the host supply's package
+  inductance rings with its 200 pF for about 40 ns and holds the step near 0.4 ns. The
+  slice also carried 15 DIN pin drivers with no column behind them, a tenth of its
+  devices. Changes:
+
+  - pin drivers only for the data pins that a pattern's columns use, so the slice has
+    DIN0 alone;
+  - a 10 us step cap in the holds of retention and testmode, where SN moves by millivolts
+    over a millisecond;
+  - one clock gate (dlclkp_2) clocks the 16 data registers in write and idle cycles, in
+    place of a select mux in each column, 180 transistors fewer;
+  - the 15 other rows of the retention slice start at VDD instead of being written.
+
+  Alone, retention then took 184 s (42,964 iterations) and function_long 414 s beside
+  one function run. The slice stays about 4 s over its 3 minutes: the ring is the plan's
+  host model and the 40 reads are the row's (doc/attempts/run_time.rst). With the
+  preload a stored 1 stands 560 mV from the reference at the strobe, where it stood 622 mV
+  with written rows, since the preloaded rows feed RBL more. With the clock gate a 0 stood
+  169 mV from it, where it stood 176 mV.
+
 Wordlines late to the test-mode rail
   The function_long run at typical read every DOUT bit right but counted all 16 idle WWLs
   off their rail at the end of the cycle in which TM rose. TM is applied half a cycle

@@ -1,12 +1,11 @@
 .subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PRE_b SAE CLAMP_b CLOCK LOAD DIN VREF DOUT VDD VNEG VSS
++ PRE_b SAE CLAMP_b DATA_CLOCK DIN VREF DOUT VDD VNEG VSS
 
 * DATA REGISTER
-* Loads DIN only in write and idle cycles, so WBL stays still while a read senses RBL through
-* their coupling
-xdata_mux data DIN LOAD VSS VSS VDD VDD data_next sky130_fd_sc_hd__mux2_1
-xdata CLOCK data_next VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
+* DATA_CLOCK is gated off in reads, so WBL stays still while a read senses RBL through their
+* coupling
+xdata DATA_CLOCK DIN VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
 xdata_invert data VSS VSS VDD VDD data_b sky130_fd_sc_hd__inv_1
 
 * CELLS

@@ -1,4 +1,4 @@
-.subckt periphery CLK A0 A1 A2 A3 RE WE TM CLOCK LOAD PRE_b SAE CLAMP_b
+.subckt periphery CLK A0 A1 A2 A3 RE WE TM DATA_CLOCK PRE_b SAE CLAMP_b
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + VREF VDD VDDH VNEG VSS
@@ -14,10 +14,11 @@ xaddress3 CLOCK A3 VSS VSS VDD VDD address3 sky130_fd_sc_hd__dfxtp_1
 xread CLOCK RE VSS VSS VDD VDD read sky130_fd_sc_hd__dfxtp_1
 xwrite CLOCK WE VSS VSS VDD VDD write sky130_fd_sc_hd__dfxtp_1
 
-* DATA LOAD ENABLE
-* High in write and idle cycles; drives the select of all 16 data registers
+* DATA CLOCK
+* The clock of the 16 data registers, in write and idle cycles only. One clock gate in place of
+* a select mux in every column: 180 fewer transistors
 xload_select WE RE VSS VSS VDD VDD load_select sky130_fd_sc_hd__or2b_1
-xload_buffer load_select VSS VSS VDD VDD LOAD sky130_fd_sc_hd__buf_4
+xdata_clock CLOCK load_select VSS VSS VDD VDD DATA_CLOCK sky130_fd_sc_hd__dlclkp_2
 
 * CONTROL
 xtiming CLOCK read write PRE_b RWL_EN WWL_EN SAE CLAMP_b VDD VSS timing_control

@@ -1,0 +1,61 @@
+Run-time attempts
+=================
+
+Targets from the plan's periphery and slice section: a whole-macro run at one corner under
+8 minutes on one core, a slice run under 3. Each run below is at tt on the schematic, with
+ngspice's own elapsed time and iteration count from ``rusage all``. Times move by up to a
+fifth between runs of the same deck on this machine, and by more when other runs share it,
+so iterations are the steadier figure.
+
+Slice: retention
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Run
+     - Figure
+   * - 1
+     - The slice as first split: periphery, column 0, the other columns' loads, all 16 DIN
+       pin drivers, a 1 us step cap, 15 other rows written
+     - retention deck of the CI run, ngspice alone beside one function_long run
+     - 309 s, 55,469 iterations, 15,466 time points (3,468 rejected)
+   * - 2
+     - DIN pin drivers only for the pattern's columns (DIN0 alone on the slice), a 10 us
+       step cap in the holds, one clock gate in place of the 16 data register muxes
+     - the same deck, ngspice alone
+     - 186 s, 48,818 iterations, 13,439 time points (3,381 rejected)
+   * - 3
+     - The 15 other rows start at VDD instead of being written, as a preload of the vector
+       generator
+     - the same deck, ngspice alone
+     - 184 s, 42,964 iterations, 12,135 time points (3,121 rejected), not met
+
+The 40 reads and their holds are now 95 % of the accepted time points, about 205 each.
+After every read the host supply's package inductance rings with its 200 pF for about
+40 ns, which holds the step near 0.4 ns. A diagnostic run of the first 0.3 ms without that
+inductance took 19 % fewer iterations. The ring belongs to the plan's host model, and the 20
+reads of each value belong to the row, so both stay. The slice run stays at about
+3.1 minutes alone.
+
+Whole macro: function_long
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Run
+     - Figure
+   * - 1
+     - Periphery and 16 columns, each column's data register a mux2_1, dfxtp_1 and inv_1
+     - function_long deck of the CI run, ngspice beside one retention run
+     - 487 s, 34,840 iterations, 7,265 time points, 13,863 equations
+   * - 2
+     - One clock gate in place of the 16 muxes, 180 transistors fewer
+     - ``signoff sim signoff/phegainram.toml function_long --corner tt``, beside one
+       function run
+     - 414 s, met
