@@ -173,7 +173,7 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - Macro runs too slow to close corners
      - function took 9.5 minutes, function_long 22, retention and testmode never finished
      - serious
-     - Periphery and sixteen columns split. Retention and test mode on a slice of one column. KLU on the whole macro. The main cause was VLOW conducting forward in the ramp (L5), which took 12 Newton iterations a point. Then one clock gate for the 16 data registers, DIN drivers only where a column is simulated, a 10 us step cap in holds and preloaded rows in retention. The slice stays about 4 s over its 3 minutes
+     - Periphery and sixteen columns split. Retention and test mode on a slice of one column. KLU on the whole macro. The main cause was VLOW conducting forward in the ramp (L5), which took 12 Newton iterations a point. Then one clock gate for the 16 data registers, DIN drivers only where a column is simulated, a 10 us step cap in holds and preloaded rows in retention. The slice sits at its 3 minutes
      - per-bench wall times printed by CI, doc/attempts/run_time.rst
    * - L7
      - Neighbouring slices never extracted together

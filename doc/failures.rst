@@ -201,9 +201,10 @@ Slice and function_long runs still over target after the split
     place of a select mux in each column, 180 transistors fewer;
   - the 15 other rows of the retention slice start at VDD instead of being written.
 
-  Alone, retention then took 184 s (42,964 iterations) and function_long 414 s beside
-  one function run. The slice stays about 4 s over its 3 minutes: the ring is the plan's
-  host model and the 40 reads are the row's (doc/attempts/run_time.rst). With the
+  Alone, retention then took 184 s (42,964 iterations), and 157 to 183 s in three runs
+  beside others, and function_long 414 s beside one function run. The slice sits at its
+  3 minutes: the ring is the plan's host model and the 40 reads are the row's
+  (doc/attempts/run_time.rst). With the
   preload a stored 1 stands 560 mV from the reference at the strobe, where it stood 622 mV
   with written rows, since the preloaded rows feed RBL more. With the clock gate a 0 stood
   169 mV from it, where it stood 176 mV.

@@ -30,15 +30,25 @@ Slice: retention
    * - 3
      - The 15 other rows start at VDD instead of being written, as a preload of the vector
        generator
-     - the same deck, ngspice alone
-     - 184 s, 42,964 iterations, 12,135 time points (3,121 rejected), not met
+     - the same deck, ngspice alone, then three more runs of it beside other runs
+     - 184 s alone, 157 to 183 s in the other three, 42,964 iterations, 12,135 time points
+       (3,121 rejected): at the limit
 
 The 40 reads and their holds are now 95 % of the accepted time points, about 205 each.
 After every read the host supply's package inductance rings with its 200 pF for about
 40 ns, which holds the step near 0.4 ns. A diagnostic run of the first 0.3 ms without that
 inductance took 19 % fewer iterations. The ring belongs to the plan's host model, and the 20
-reads of each value belong to the row, so both stay. The slice run stays at about
-3.1 minutes alone.
+reads of each value belong to the row, so both stay.
+
+Tried on the deck of attempt 3 and not kept:
+
+- Sparse in place of KLU: the same iterations, 228 s, with factoring at 36 s against 6 s;
+- a 50 us step cap in the holds: 0.7 % fewer iterations;
+- DIN held through the reads instead of flipped at each read edge, with the 50 us cap:
+  1.7 % fewer iterations. The flip checks that the data register ignores DIN in a read.
+
+The longest retention run of the CI run that followed attempt 3 took 194 s, with eight runs
+sharing the machine.
 
 Whole macro: function_long
 --------------------------
@@ -57,5 +67,5 @@ Whole macro: function_long
    * - 2
      - One clock gate in place of the 16 muxes, 180 transistors fewer
      - ``signoff sim signoff/phegainram.toml function_long --corner tt``, beside one
-       function run
-     - 414 s, met
+       function run, then the CI run with eight runs sharing the machine
+     - 414 s, and 439 s in CI, met. The longest function run of that CI run took 330 s

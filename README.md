@@ -40,44 +40,47 @@ met are in signoff/pending.
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 (DOUT bits, idle wordlines, switch overlap, strobe count) | tt | function_long |
 | function | 0 errors | 0 at every corner | all five | function |
-| device_voltage | at least 0 V | -0.433 V, not met (-0.381 V at tt) | sf | function |
-| read_access | at most 5 ns | 2.15 to 3.70 ns | worst ss, 0 C | access |
-| read_access_stretch | at most 3 ns | 2.80 ns | tt | access |
-| read_separation | at least 100 mV | 162 to 181 mV | worst sf, 70 C | retention, slice |
+| device_voltage | at least 0 V | -0.469 V, not met (-0.326 V at tt) | ss | function |
+| read_access | at most 5 ns | 2.11 to 3.64 ns | worst ss, 0 C | access |
+| read_access_stretch | at most 3 ns | 2.75 ns | tt | access |
+| read_separation | at least 100 mV | 162 to 174 mV | worst sf, 70 C | retention, slice |
 | retention | 0 errors | 0 at every corner | all five, 70 C | retention, slice |
 | sense_offset, 3 sigma | within 30 mV | -26.6 to +23.3 mV (mean -1.7 mV, sigma 8.3 mV, 30 samples) | tt | offset |
 | test_mode_droop | at least 10 | 29.1 (0.95 against 27.6 mV/ms) | tt, 27 C | testmode, slice |
-| power | at most 1.5 mW | 0.890 mW (VDD 0.796 mW, VDDH 0.093 mW, static 0.6 uW) | tt | power |
+| power | at most 1.5 mW | 0.824 mW (VDD 0.729 mW, VDDH 0.094 mW, static 0.2 uW) | tt | power |
 
 Other figures of the same run, at tt unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| least device margin by class: thin NMOS, thin PMOS, thick NMOS, thick PMOS | -0.267, -0.207, -0.173, -0.172 V | function |
-| least device margin, kit cells' NMOS and PMOS | -0.252, -0.381 V | function |
-| VDD peak after the ramp, step from PRE_b release to SAE | 1.812 V, 10.5 mV (8.9 to 12.3 mV over the corners) | function |
-| VNEG and VDDH current in normal mode (writes and reads) | 26.1 uA out of the VNEG pin, 37.4 uA | function |
-| charge of a test-mode entry, VNEG and VDDH | 0.59 pC, 0.66 pC | function |
-| charge of a test-mode exit, VNEG and VDDH | 0.44 pC, 0.38 pC | function |
-| separation of a 1 and of a 0 at the strobe after the hold | 631 mV and 176 mV (549 and 162 mV at sf) | retention, slice |
-| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 and 28.2 mV (174 and 106 mV at sf) | retention, slice |
+| least device margin by class: thin NMOS, thin PMOS, thick NMOS, thick PMOS | -0.264, -0.208, -0.120, -0.162 V | function |
+| least device margin, kit cells' NMOS and PMOS | -0.217, -0.326 V | function |
+| VDD peak after the ramp, step from PRE_b release to SAE | 1.811 V, 10.4 mV (9.4 to 12.1 mV over the corners) | function |
+| VNEG and VDDH current in normal mode (writes and reads) | 26.2 uA out of the VNEG pin, 37.6 uA | function |
+| charge of a test-mode entry, VNEG and VDDH | 0.60 pC, 0.66 pC | function |
+| charge of a test-mode exit, VNEG and VDDH | 0.44 pC, 0.39 pC | function |
+| separation of a 1 and of a 0 at the strobe after the hold | 560 mV and 169 mV (471 and 162 mV at sf) | retention, slice |
+| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 and 28.2 mV (174 and 105 mV at sf) | retention, slice |
 
-The planted fault, tests/faults/vlow_interlock.patch, counted 12 switch-overlap steps in
+The planted fault, tests/faults/vlow_interlock.patch, counted 13 switch-overlap steps in
 function_long at tt in the same run, so function_typical fails with it.
 
 Wall times of that run, eight ngspice processes sharing eight cores (seconds):
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function (whole macro) | 5 | 406 | 1972 |
-| function_long (whole macro) | 1 | 498 | 498 |
-| access (whole macro) | 11 | 67 | 677 |
-| power (whole macro) | 1 | 244 | 244 |
-| retention (slice) | 5 | 304 | 1404 |
-| testmode (slice) | 1 | 49 | 49 |
-| offset | 30 | 70 | 1872 |
+| function (whole macro) | 5 | 330 | 1397 |
+| function_long (whole macro) | 1 | 439 | 439 |
+| access (whole macro) | 11 | 63 | 551 |
+| power (whole macro) | 1 | 206 | 206 |
+| retention (slice) | 5 | 194 | 841 |
+| testmode (slice) | 1 | 26 | 26 |
+| offset | 30 | 65 | 1592 |
 
-The whole `.ci/run` took 25.6 minutes, with 112 minutes of simulation in all.
+The whole `.ci/run` took 20.6 minutes, with 84 minutes of bench simulation and 7 minutes
+for the planted fault's function_long run. The plan asks a whole-macro run under 8 minutes
+on one core and a slice run under 3. The retention deck at tt took 184 s alone and 157 to
+183 s in three runs beside others, so the slice sits at its limit (doc/attempts/run_time.rst).
 
 Gain cell, from `make characterise` (doc/characterisation.rst): C_SN is 20.5 fF, SN(1) after a
 write is 1.77 V at tt and 1.67 V at ss, and the read current of a 1 is 191 uA at tt.
