@@ -128,8 +128,8 @@ pending list in ``signoff/pending`` holds each such item with its reason.
        edge, before SAE, and 2 to 3 fF of coupling into 30 fF pulls RBL down 125 to
        190 mV, near the reference
      - serious
-     - The data register loads DIN only in write and idle cycles (a kit mux ahead of each
-       flip-flop), so WBL is still during every read
+     - The data registers load DIN only in write and idle cycles (one kit clock gate in the
+       periphery clocks them), so WBL is still during every read
      - function and access patterns change DIN at every read edge; the column carries
        2 fF from WBL to RBL
    * - R2

@@ -207,7 +207,11 @@ Slice and function_long runs still over target after the split
   (doc/attempts/run_time.rst). With the
   preload a stored 1 stands 560 mV from the reference at the strobe, where it stood 622 mV
   with written rows, since the preloaded rows feed RBL more. With the clock gate a 0 stood
-  169 mV from it, where it stood 176 mV.
+  169 mV from it, where it stood 176 mV. The gate also moved the worst device margin: each
+  data register's dfxtp_1 now takes DIN straight from its pin, and at ss an internal node
+  (a_561_413) rose 0.47 V above VDD, so device_voltage went from -0.433 V (sf) to -0.469 V
+  (ss), while at tt it went from -0.381 V to -0.326 V with the mux2_1 node gone. Not fixed:
+  device_voltage stays pending.
 
 Wordlines late to the test-mode rail
   The function_long run at typical read every DOUT bit right but counted all 16 idle WWLs
