@@ -168,13 +168,13 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - VLOW rose to +0.767 V in the VDD-first ramp with both switches off
      - serious
      - Power-up is VNEG, then VDDH, then VDD, in every macro bench. MIMs give the VDDH latches their power-up state so the VNEG switch holds VLOW from early in the VDDH ramp. The VSS switch moved to the VNEG p-well, since wordline falls in test mode lift VLOW above VSS
-     - device_voltage row over the ramp. Other orders run once on the periphery bench (doc/power_up.rst)
+     - device_voltage row over the ramp. Other orders run once on the periphery bench (Power-up)
    * - L6
      - Macro runs too slow to close corners
      - function took 9.5 minutes, function_long 22, retention and testmode never finished
      - serious
      - Periphery and sixteen columns split. Retention and test mode on a slice of one column. KLU on the whole macro. The main cause was VLOW conducting forward in the ramp (L5), which took 12 Newton iterations a point. Then one clock gate for the 16 data registers, DIN drivers only where a column is simulated, a 10 us step cap in holds and preloaded rows in retention. The slice sits at its 3 minutes
-     - per-bench wall times printed by CI, doc/attempts/run_time.rst
+     - per-bench wall times printed by CI, Run-time attempts
    * - L7
      - Neighbouring slices never extracted together
      - Sixteen copies of one extracted slice miss the coupling between adjacent slices' edge lines
@@ -198,7 +198,7 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - 280 to 470 ns held 2 of 17 writes and the test-mode change. The pw2dn card does carry a series resistance
      - moderate
      - Normal-mode currents and the charge of each test-mode change printed apart. The pw2dn model's 0.9 nohm puts about 1 uA of false current on VNEG, which was most of the 10.3 uA printed. The well junctions are now capacitors of the card's value
-     - function bench, and one run without the well junctions (doc/failures.rst)
+     - function bench, and one run without the well junctions (Design failures)
    * - L11
      - SN droop budget inconsistent
      - 3 pA for 1 ms on 7 fF is 0.43 V

@@ -204,7 +204,7 @@ Slice and function_long runs still over target after the split
   Alone, retention then took 184 s (42,964 iterations), and 157 to 183 s in three runs
   beside others, and function_long 414 s beside one function run. The slice sits at its
   3 minutes: the ring is the plan's host model and the 40 reads are the row's
-  (doc/attempts/run_time.rst). With the
+  (Run-time attempts). With the
   preload a stored 1 stands 560 mV from the reference at the strobe, where it stood 622 mV
   with written rows, since the preloaded rows feed RBL more. With the clock gate a 0 stood
   169 mV from it, where it stood 176 mV. The gate also moved the worst device margin: each
@@ -245,3 +245,11 @@ Device-limit check slow on a large run
   ngspice finds a vector by walking every vector of the plot, and the macro run holds about
   17,500, so each of the 9,300 checks took 13.5 ms. The check now keeps its own scalars in a
   scratch plot, 2.6 ms a check.
+
+Kit flip-flops past the PMOS junction limit
+  Every kit flip-flop we tried (dfxtp_1, dfxtp_2, dfxtp_4, dfrtp_1, dfxbp_1, edfxtp_1) lifts
+  a stack node 0.31 to 0.36 V above VDD when clocked alone at tt and ss, against 0.1 V of
+  PMOS forward bias allowed. The node floats between two series PMOS and follows the clock
+  on its gate. A transmission-gate flip-flop of our own, with no stack, came to -0.052 V at
+  tt in the same block run. Not fixed: device_voltage stays pending (Device voltage
+  attempts, attempt 3).

@@ -80,15 +80,15 @@ Wall times of that run, eight ngspice processes sharing eight cores (seconds):
 The whole `.ci/run` took 20.6 minutes, with 84 minutes of bench simulation and 7 minutes
 for the planted fault's function_long run. The plan asks a whole-macro run under 8 minutes
 on one core and a slice run under 3. The retention deck at tt took 184 s alone and 157 to
-183 s in three runs beside others, so the slice sits at its limit (doc/attempts/run_time.rst).
+183 s in three runs beside others, so the slice sits at its limit (Run-time attempts).
 
-Gain cell, from `make characterise` (doc/characterisation.rst): C_SN is 20.5 fF, SN(1) after a
+Gain cell, from `make characterise` (Gain cell characterisation): C_SN is 20.5 fF, SN(1) after a
 write is 1.77 V at tt and 1.67 V at ss, and the read current of a 1 is 191 uA at tt.
 
 ## Power-up
 
 VNEG first, then VDDH, then VDD together with VREF and the logic inputs. VREF never leads
-VDD. doc/power_up.rst gives the reason and what the other orders do.
+VDD. The Power-up notes give the reason and what the other orders do.
 
 ## Use
 
