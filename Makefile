@@ -12,11 +12,11 @@ MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
 KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 
-.PHONY: all netlists benches sim signoff tests check characterise clean
+.PHONY: all netlists benches sim signoff tests check characterise power_up_orders clean
 
 all: netlists benches
 
-benches: $(VECTORS) build/soa/phegainram.spice
+benches: $(VECTORS) build/soa/phegainram.spice build/soa/slice.spice
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,10 @@ build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(NETLIST
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
 
+build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(NETLISTS) $(EXTRACTED)
+	@mkdir -p build/soa
+	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(NETLISTS) $(EXTRACTED)
+
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -50,6 +54,13 @@ tests: all
 # Tests, then the whole sign-off on every configuration, the pending list and bench times
 check: tests
 	tclsh scripts/check.tcl
+
+# Once, outside CI: the chosen power-up order and the three others, on the slice at tt
+POWER_UP_ORDERS := power_up power_up_vdd_first power_up_vdd_last power_up_together
+power_up_orders: all
+	for bench in $(POWER_UP_ORDERS); do \
+	  signoff sim signoff/crossings/power_up.toml $$bench --corner tt || status=1; \
+	done; exit $${status:-0}
 
 characterise: netlists
 	tclsh scripts/characterise.tcl

@@ -13,49 +13,51 @@ xcolumn0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL
 
 * WORDLINE LOADS
 * Fifteen MW gates on each WWL, and on each RWL fifteen MR holding a 1 with RBL at VDD, which
-* draw the read current of the selected row and nothing while RWL idles at VDD
-xwrite_load0 VSS WWL0 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load0 VDD VDD RWL0 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load1 VSS WWL1 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load1 VDD VDD RWL1 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load2 VSS WWL2 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load2 VDD VDD RWL2 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load3 VSS WWL3 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load3 VDD VDD RWL3 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load4 VSS WWL4 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load4 VDD VDD RWL4 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load5 VSS WWL5 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load5 VDD VDD RWL5 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load6 VSS WWL6 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load6 VDD VDD RWL6 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load7 VSS WWL7 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load7 VDD VDD RWL7 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load8 VSS WWL8 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load8 VDD VDD RWL8 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load9 VSS WWL9 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load9 VDD VDD RWL9 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load10 VSS WWL10 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load10 VDD VDD RWL10 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load11 VSS WWL11 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load11 VDD VDD RWL11 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load12 VSS WWL12 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load12 VDD VDD RWL12 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load13 VSS WWL13 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load13 VDD VDD RWL13 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load14 VSS WWL14 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load14 VDD VDD RWL14 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
-xwrite_load15 VSS WWL15 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15
-xread_load15 VDD VDD RWL15 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15
+* draw the read current of the selected row and nothing while RWL idles at VDD. Every load
+* here has the junctions of the separate devices it stands for, which the device-limit check
+* needs
+xwrite_load0 VSS WWL0 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load0 VDD VDD RWL0 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load1 VSS WWL1 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load1 VDD VDD RWL1 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load2 VSS WWL2 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load2 VDD VDD RWL2 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load3 VSS WWL3 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load3 VDD VDD RWL3 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load4 VSS WWL4 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load4 VDD VDD RWL4 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load5 VSS WWL5 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load5 VDD VDD RWL5 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load6 VSS WWL6 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load6 VDD VDD RWL6 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load7 VSS WWL7 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load7 VDD VDD RWL7 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load8 VSS WWL8 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load8 VDD VDD RWL8 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load9 VSS WWL9 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load9 VDD VDD RWL9 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load10 VSS WWL10 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load10 VDD VDD RWL10 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load11 VSS WWL11 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load11 VDD VDD RWL11 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load12 VSS WWL12 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load12 VDD VDD RWL12 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load13 VSS WWL13 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load13 VDD VDD RWL13 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load14 VSS WWL14 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load14 VDD VDD RWL14 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xwrite_load15 VSS WWL15 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xread_load15 VDD VDD RWL15 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 
 * CONTROL LOADS
 * Fifteen columns' precharge and reference switches on PRE_b and CLAMP_b, sense enables on
 * SAE, data register clock pins on DATA_CLOCK
-xprecharge_load VDD PRE_b VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=30
-xclamp_load VDD CLAMP_b VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=30
-xsense_load_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=15
-xsense_load_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=0.15 nf=60
-xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15
-xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15
+xprecharge_load VDD PRE_b VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
+xclamp_load VDD CLAMP_b VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
+xsense_load_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
+xsense_load_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=0.15 nf=60 ad=10.875 as=10.875 pd=109.8 ps=109.8
+xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
+xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15 ad=2.784 as=2.784 pd=27.9 ps=27.9
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column

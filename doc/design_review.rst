@@ -168,7 +168,7 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - VLOW rose to +0.767 V in the VDD-first ramp with both switches off
      - serious
      - Power-up is VNEG, then VDDH, then VDD, in every macro bench. MIMs give the VDDH latches their power-up state so the VNEG switch holds VLOW from early in the VDDH ramp. The VSS switch moved to the VNEG p-well, since wordline falls in test mode lift VLOW above VSS
-     - device_voltage row over the ramp. Other orders run once on the periphery bench (Power-up)
+     - device_voltage row over the ramp. Other orders run once on the slice, outside CI, by make power_up_orders (Power-up)
    * - L6
      - Macro runs too slow to close corners
      - function took 9.5 minutes, function_long 22, retention and testmode never finished

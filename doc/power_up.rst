@@ -29,19 +29,22 @@ is held on VNEG before VDD moves the deep n-well.
 Other orders
 ------------
 
-We ran the other orders once, at tt, on a block bench of the periphery: vlow_switch, the
-16 wwl_drivers with their wordline loads, row_decoder and the 16 rwl_drivers, the host
-supply model and the macro's decoupling. That bench is a block bench and is not among the
-project's benches. It carried the well junctions as the kit's pw2dn diodes, which the
-macro no longer uses (see the failures list).
+``make power_up_orders`` runs the chosen order and the three others once, outside CI, on the
+slice (periphery, column 0 and the loads of the other columns) at tt, schematic. Each deck
+ramps the supplies, holds every pin low through its driver, and stops at 60 ns, before the
+first clock edge. It prints the least device margin over the ramp, with the same limits and
+well-junction check as the function bench, and the peak of VLOW. Figures below are from
+those four runs on 2026-12-23, about 18 s each.
 
-=====================================  ==========================================================
-Order                                  Result
-=====================================  ==========================================================
-VDD first, then VDDH and VNEG          VLOW follows VDD through the deep n-well, +0.757 V with the
-                                       first cut, and with the present cells the run stops on time
-                                       step too small in the VDD ramp
-VDDH and VNEG together, then VDD       VLOW 70 mV above VDD, which is still at 0 V, at 18.9 ns
-All three together                     WWL0 0.308 V below VLOW at 17.6 ns, since VLOW follows VDD
-VNEG, then VDDH, then VDD (chosen)     no forward bias in the ramp
-=====================================  ==========================================================
+==========================================  ===========  =========  ===============================================
+Order                                       Margin (V)   VLOW peak  Worst
+==========================================  ===========  =========  ===============================================
+VNEG, then VDDH, then VDD (chosen)          -0.024       0.000 V    vlow_switch MP7 drain 24 mV above VDDH
+VDD first, then VDDH and VNEG together      -0.470       0.497 V    WWL0 0.47 V below VLOW, which follows VDD
+VDDH and VNEG together, then VDD            -0.073       0.073 V    VLOW p-well 73 mV above the deep n-well
+All three together                          -0.054       0.228 V    WWL1 below VLOW
+==========================================  ===========  =========  ===============================================
+
+The chosen order is the only one that keeps VLOW on VNEG, but it is not clean either: a
+VDDH latch node of the vlow_switch overshoots VDDH by 24 mV in the VDDH ramp. That is
+inside the device_voltage miss of the function bench, which stays pending.

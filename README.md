@@ -101,7 +101,8 @@ The tests, as CI runs them (own tests, then `signoff run` on every configuration
     make check
 
 `.ci/run` installs what is missing and calls `make check`. Other targets: `make netlists`
-(xschem to build/), `make characterise` (gain cell figures into doc/characterisation.rst).
+(xschem to build/), `make characterise` (gain cell figures into doc/characterisation.rst),
+`make power_up_orders` (the four supply orders on the slice, once, outside CI).
 
 ## Tools
 
