@@ -217,3 +217,13 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - serious
      - Kit cells simulated from their extracted layout (junction areas) and checked. The worst margin of each device class printed. Shifter inputs turn off after make, the decoder has no series stacks, the sense latch resets XA and XB below VDD
      - device_voltage row, by class
+   * - L14
+     - Bench code copied sixteen times
+     - The retention bench repeated its separation block for each column and the offset
+       bench its column for each sense amplifier, so a fix made in one copy could miss the
+       others
+     - minor
+     - The retention bench walks the read edges in one loop, and the offset bench has one
+       column subcircuit instanced sixteen times. Not in the review's table: we added it with
+       the repairs
+     - retention and offset benches
