@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/phegainram.toml
 BENCH ?= function
 CORNER ?= tt
@@ -12,7 +13,7 @@ MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
 KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 
-.PHONY: all netlists benches sim signoff tests check characterise clean
+.PHONY: all netlists benches layout sim signoff tests check characterise clean
 
 all: netlists benches
 
@@ -20,10 +21,11 @@ benches: $(VECTORS) build/soa/phegainram.spice
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/%.spice: xschem/%.sch
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+# column_slice finds the project's symbols through XSCHEM_USER_LIBRARY_PATH.
+build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@test -s $@
 
@@ -38,6 +40,13 @@ build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(NETLIST
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
 
+# The drawn slice needs Magic; all does not
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_slice.tcl
+	@test -s $@
+
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -48,7 +57,7 @@ tests: all
 	tclsh scripts/tests.tcl
 
 # Tests, then the whole sign-off on every configuration, the pending list and bench times
-check: tests
+check: tests layout
 	tclsh scripts/check.tcl
 
 characterise: netlists

@@ -9,8 +9,8 @@ retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped h
 .include $ROOT/spice/column.spice
 .include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/retention.spice
-.save v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.rbl) v(xmacro.xcolumn0.ref)
-+ v(xmacro.xcolumn0.xcell5.sn)
+.save v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
++ v(xmacro.xcolumn0.xslice.xcell5.sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
@@ -37,8 +37,8 @@ let separation_zero = 10
 let index = 0
 while index lt length(read_edges)
   let pulse = index + 1
-  meas tran reference find v(xmacro.xcolumn0.ref) when v(xmacro.sae)=$&half rise=$&pulse
-  meas tran bitline find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=$&pulse
+  meas tran reference find v(xmacro.xcolumn0.xslice.ref) when v(xmacro.sae)=$&half rise=$&pulse
+  meas tran bitline find v(xmacro.xcolumn0.xslice.rbl) when v(xmacro.sae)=$&half rise=$&pulse
   if read_expect0[index] eq 1
     let margin = reference - bitline
     if margin lt separation_one
@@ -65,12 +65,12 @@ let gmin = 1e-16
 * each of the twenty reads
 let first = hold_starts[0]
 let last = hold_ends[20]
-meas tran start_one find v(xmacro.xcolumn0.xcell5.sn) at=$&first
-meas tran end_one find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+meas tran start_one find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
+meas tran end_one find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
 let first = hold_starts[21]
 let last = hold_ends[41]
-meas tran start_zero find v(xmacro.xcolumn0.xcell5.sn) at=$&first
-meas tran end_zero find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+meas tran start_zero find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
+meas tran end_zero find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
 let hold = hold_ends[20] - hold_starts[0]
 let droop_one_mv = (start_one - end_one) * 1e3
 let rise_zero_mv = (end_zero - start_zero) * 1e3

@@ -8,7 +8,7 @@ testmode: droop rate of a stored 1 in the slice with TM low and TM high through 
 .include $ROOT/spice/column.spice
 .include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/testmode.spice
-.save v(vdd) v(vneg) v(dout0) v(xmacro.xperiphery.vlow) v(xmacro.xcolumn0.xcell5.sn)
+.save v(vdd) v(vneg) v(dout0) v(xmacro.xperiphery.vlow) v(xmacro.xcolumn0.xslice.xcell5.sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
@@ -26,13 +26,13 @@ let gmin = 1e-18
 let c_sn = 20.5e-15
 let first = hold_starts[0] + 50e-6
 let last = hold_ends[0] - 10e-6
-meas tran start_normal find v(xmacro.xcolumn0.xcell5.sn) at=$&first
-meas tran end_normal find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+meas tran start_normal find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
+meas tran end_normal find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
 let rate_normal = (start_normal - end_normal) / (last - first) * 1e-3 * 1e3
 let first = hold_starts[1] + 20e-6
 let last = hold_ends[1] - 10e-6
-meas tran start_test find v(xmacro.xcolumn0.xcell5.sn) at=$&first
-meas tran end_test find v(xmacro.xcolumn0.xcell5.sn) at=$&last
+meas tran start_test find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
+meas tran end_test find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
 meas tran vlow_test avg v(xmacro.xperiphery.vlow) from=$&first to=$&last
 let rate_test = (start_test - end_test) / (last - first) * 1e-3 * 1e3
 let gmin_rate = gmin * start_normal / c_sn

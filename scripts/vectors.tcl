@@ -163,7 +163,7 @@ proc write_sources {file stop} {
   foreach {row bits} $preloads {
     for {set bit 0} {$bit < $columns} {incr bit} {
       set level [expr {[lindex $bits $bit] ? "{vdd}" : "0"}]
-      puts $handle ".ic v(xmacro.xcolumn$bit.xcell$row.sn)=$level"
+      puts $handle ".ic v(xmacro.xcolumn$bit.xslice.xcell$row.sn)=$level"
     }
   }
   dict for {pin points} $waves {

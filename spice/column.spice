@@ -8,23 +8,11 @@
 xdata DATA_CLOCK DIN VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
 xdata_invert data VSS VSS VDD VDD data_b sky130_fd_sc_hd__inv_1
 
-* CELLS
-xcell0 WWL0 WBL RWL0 RBL VNEG VSS gain_cell
-xcell1 WWL1 WBL RWL1 RBL VNEG VSS gain_cell
-xcell2 WWL2 WBL RWL2 RBL VNEG VSS gain_cell
-xcell3 WWL3 WBL RWL3 RBL VNEG VSS gain_cell
-xcell4 WWL4 WBL RWL4 RBL VNEG VSS gain_cell
-xcell5 WWL5 WBL RWL5 RBL VNEG VSS gain_cell
-xcell6 WWL6 WBL RWL6 RBL VNEG VSS gain_cell
-xcell7 WWL7 WBL RWL7 RBL VNEG VSS gain_cell
-xcell8 WWL8 WBL RWL8 RBL VNEG VSS gain_cell
-xcell9 WWL9 WBL RWL9 RBL VNEG VSS gain_cell
-xcell10 WWL10 WBL RWL10 RBL VNEG VSS gain_cell
-xcell11 WWL11 WBL RWL11 RBL VNEG VSS gain_cell
-xcell12 WWL12 WBL RWL12 RBL VNEG VSS gain_cell
-xcell13 WWL13 WBL RWL13 RBL VNEG VSS gain_cell
-xcell14 WWL14 WBL RWL14 RBL VNEG VSS gain_cell
-xcell15 WWL15 WBL RWL15 RBL VNEG VSS gain_cell
+* SLICE
+* The drawn slice: 16 cells, precharge, reference sampling, sense amplifier and write driver
+xslice WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PRE_b CLAMP_b SAE data_b VREF ONE_b ZERO_b VDD VNEG VSS column_slice
 
 * WRITE P-WELL
 * One p-well strip on VNEG under the 16 write transistors, 2 um by 42 um, over deep n-well on
@@ -33,17 +21,14 @@ xcell15 WWL15 WBL RWL15 RBL VNEG VSS gain_cell
 * no source holds. The card's own leakage, about 2 fA, is left out.
 cwell VNEG VDD 42f
 
-* BITLINE PERIPHERY
-xprecharge PRE_b CLAMP_b RBL VDD rbl_precharge
-xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
-xsense SAE RBL REF ONE_b ZERO_b VDD VSS sense_amp
+* DATA LATCH
 xlatch ONE_b ZERO_b DOUT VDD VSS data_latch
-xwrite data_b WBL VDD VSS wbl_driver
 
 * WIRE LOADS
 * 45 um of metal 1 for each bitline at a 2.6 um cell pitch, about 0.11 fF/um,
-* and 2 fF between RBL and WBL, which run side by side past every cell
-cwire_rbl RBL VSS 5f
-cwire_wbl WBL VSS 5f
-ccouple WBL RBL 2f
+* and 2 fF between RBL and WBL, which run side by side past every cell.
+* Drop these once the slice is simulated from its layout, whose extraction holds them.
+cwire_rbl xslice.RBL VSS 5f
+cwire_wbl xslice.WBL VSS 5f
+ccouple xslice.WBL xslice.RBL 2f
 .ends column
