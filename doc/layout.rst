@@ -20,7 +20,7 @@ scripts/layout_plot.py.
 Floorplan
 ~~~~~~~~~
 
-The slice is 9.0 um wide and 111.6 um tall, 1004.7 um2. Wordlines run across it on met2
+The slice is 9.0 um wide and 112.6 um tall, 1013.7 um2. Wordlines run across it on met2
 and the bitlines along it on met1, so sixteen slices abut side by side in the macro.
 
 ======================================  ============  ===========  ==========================
@@ -31,8 +31,8 @@ Bitline landing                         9.0           1.8          RBL and WBL o
 Sense input pair                        9.0           11.0         A B over B A, 4 dummies
 Sense latch NMOS, WBL driver NMOS       9.0           9.5          XM4, XM5, XM1, MN
 Sense latch PMOS, WBL driver PMOS       9.0           5.4          XM6 to XM9, MP
-Reset, precharge, reference switches    9.0           6.2          XM10, XM11, two W 1 PMOS
-Clamp switches                          9.0           6.3          two W 4 PMOS
+Reset, precharge, reference switches    9.0           6.7          XM10, XM11, two W 1 PMOS
+Clamp switches                          9.0           6.8          two W 4 PMOS
 Reference capacitor                     9.0           4.7          2.2 by 2.2 um MIM
 ======================================  ============  ===========  ==========================
 
@@ -49,6 +49,9 @@ Reference capacitor                     9.0           4.7          2.2 by 2.2 um
   rows runs a channel of met2 tracks, with met3 risers for the nets that span channels.
 - Each half of the input pair is W 1 um. The two halves of XM2 sit on one diagonal of the
   2 by 2 group and those of XM3 on the other.
+- RBL and REF never run side by side, and each has a quiet line beside it (VREF, VDD, VSS
+  or WBL, which stays still in a read). The latch's nets run in mirror pairs, XA beside XB
+  and ONE_b beside ZERO_b, with ZERO_b beside XA as ONE_b is beside XB.
 
 Sign-off
 ~~~~~~~~
@@ -60,11 +63,43 @@ Check       Result    Note
 ==========  ========  =======================================================
 drc         pass      no error in the kit's KLayout deck or in Magic's rules
 lvs         pass      66 devices and 42 ports match uniquely
-pex         pass      wiring 314.5 fF, capacitance only
+pex         pass      wiring 314.8 fF, capacitance only
 faults      pass      no deep n-well: LVS finds VNEG shorted to VSS
 ==========  ========  =======================================================
 
 LVS merges the halves of XM2 and XM3 and drops the four shorted dummies.
+
+Extracted coupling
+~~~~~~~~~~~~~~~~~~
+
+A first order of the met3 risers put REF beside RBL for 40 um, and SAE beside ZERO_b alone.
+The second order above moved these couplings:
+
+==============  ===========  ===========
+Nets            First (fF)   Now (fF)
+==============  ===========  ===========
+RBL to REF      5.06         0.20
+SAE to ZERO_b   3.12         0.89
+SAE to ONE_b    0.26         0.38
+ONE_b to XB     3.38         3.11
+ZERO_b to XA    0.88         2.82
+TAIL to XA      2.42         1.14
+TAIL to XB      0.92         0.97
+==============  ===========  ===========
+
+The retention bench ran once at tt on each extracted slice, in a scratch copy whose deck
+named the storage node as the extraction does (xcell5_sn), 2026-12-23:
+
+==============  ===============  ========  =============
+Slice           separation (mV)  errors    reference (V)
+==============  ===============  ========  =============
+schematic       169.0            0         1.554 to 1.589
+first order     186.5            1         1.487 to 1.620
+now             208.7            0         1.601 to 1.619
+==============  ===============  ========  =============
+
+The error of the first order was DOUT found high before the second read of the stored 0.
+It went with the reordering and was not traced further.
 
 Left out
 ~~~~~~~~

@@ -142,17 +142,19 @@ set periphery {
     {{xprecharge2 pfet_01v8 4.0 0.15 1.6 CLAMP_b RBL VDD} {xreference2 pfet_01v8 4.0 0.15 3.0 CLAMP_b REF VREF}}
 }
 # Tracks of each channel, top down. Channel 0 also takes the bitlines from the array.
+# Keep RBL and REF apart, with a quiet line beside each, and keep each side of the latch
+# the mirror of the other: XA with XB, ONE_b with ZERO_b.
 set channels {
-    {WBL RBL REF VSS}
-    {TAIL XA XB VSS REF RBL VSS}
-    {TAIL XA XB VSS ONE_b ZERO_b SAE DATA_b}
-    {XA XB TAIL VSS WBL ZERO_b ONE_b ZERO_b SAE DATA_b}
+    {WBL RBL VSS REF}
+    {XA TAIL XB VSS REF VSS RBL}
+    {XA TAIL XB VSS ONE_b ZERO_b DATA_b SAE}
+    {XA TAIL XB VSS WBL ZERO_b ONE_b ZERO_b DATA_b SAE}
     {ZERO_b ONE_b WBL VDD SAE PRE_b}
-    {XA XB ONE_b ZERO_b RBL REF VREF VDD CLAMP_b}
-    {RBL REF VREF VDD}
+    {ONE_b XA XB ZERO_b VDD RBL VREF REF VDD CLAMP_b}
+    {RBL VDD REF VREF}
 }
-set riser_x {RBL 0.9 REF 1.54 VREF 2.18 TAIL 2.82 XA 3.46 XB 4.1 ONE_b 4.74 ZERO_b 5.38
-    SAE 6.02 DATA_b 6.66 WBL 7.3}
+set riser_x {RBL 0.9 VREF 1.54 SAE 2.18 TAIL 2.82 DATA_b 3.46 ZERO_b 4.1 XA 4.74 XB 5.38
+    ONE_b 6.02 WBL 6.66 REF 7.3}
 set ports {PRE_b CLAMP_b SAE DATA_b VREF ONE_b ZERO_b}
 
 # Track y of a net in a channel, the first for drops from above and the last for rises from below
@@ -263,14 +265,14 @@ foreach {net x} $riser_x {
 
 # REFERENCE CAPACITOR
 # Top plate from the REF riser on metal 4, bottom plate to the VSS rail on met2
+set ref_x [dict get $riser_x REF]
 set ref_bottom [expr {[track_y 6 REF below] - 0.6}]
 set mim_y [expr {$ref_bottom - 1.6 - 2.6}]
 mim xc1 2.6 $mim_y 2.2
-rect metal3 1.37 [expr {$ref_bottom - 0.2}] 1.71 [expr {$ref_bottom + 0.2}]
-via via3 1.54 $ref_bottom
-rect metal4 1.36 [expr {$ref_bottom - 0.18}] 1.72 [expr {$ref_bottom + 0.18}]
-rect metal4 1.39 [expr {$mim_y + 1.15}] 1.69 [expr {$ref_bottom}]
-rect metal4 1.39 [expr {$mim_y + 1.15}] 3.9 [expr {$mim_y + 1.45}]
+rect metal3 [expr {$ref_x - 0.17}] [expr {$ref_bottom - 0.2}] [expr {$ref_x + 0.17}] [expr {$ref_bottom + 0.2}]
+via via3 $ref_x $ref_bottom
+rect metal4 3.75 [expr {$ref_bottom - 0.18}] [expr {$ref_x + 0.18}] [expr {$ref_bottom + 0.18}]
+rect metal4 3.75 [expr {$mim_y + 1.8}] 4.05 $ref_bottom
 rect metal2 0.1 [expr {$mim_y + 1.15}] 5.65 [expr {$mim_y + 1.45}]
 via via1 0.3 [expr {$mim_y + 1.3}]
 via via2 5.45 [expr {$mim_y + 1.3}]
