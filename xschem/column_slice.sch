@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Exactly what the layout draws: wire loads come from its extraction.} -700 -1200 0 0 0.3 0.3 {}
+T {Exactly what the layout draws. Its extraction gives the wire loads.} -700 -1200 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -1100 0 0 {name=p1 lab=WWL0}
 C {devices/ipin.sym} -600 -1080 0 0 {name=p2 lab=WWL1}
 C {devices/ipin.sym} -600 -1060 0 0 {name=p3 lab=WWL2}

@@ -101,11 +101,12 @@ The tests, as CI runs them (own tests, then `signoff run` on every configuration
     make check
 
 `.ci/run` installs what is missing and calls `make check`. Other targets: `make netlists`
-(xschem to build/), `make characterise` (gain cell figures into doc/characterisation.rst).
+(xschem to build/), `make layout` (the column slice in Magic, to build/layout),
+`make characterise` (gain cell figures into doc/characterisation.rst).
 
 ## Tools
 
-The project needs ngspice, xschem, Tcl, make, the SKY130 kit under `$PDK_ROOT` and
+The project needs ngspice, xschem, Magic, Tcl, make, the SKY130 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command installed on the machine. Only a run of `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signoff/pending`.
 
