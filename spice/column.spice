@@ -28,6 +28,7 @@ xlatch ONE_b ZERO_b DOUT VDD VSS data_latch
 * 45 um of metal 1 for each bitline at a 2.6 um cell pitch, about 0.11 fF/um,
 * and 2 fF between RBL and WBL, which run side by side past every cell.
 * Drop these once the slice is simulated from its layout, whose extraction holds them.
+* xslice.RBL names the slice's inner net as ngspice flattens it, schematic or extracted.
 cwire_rbl xslice.RBL VSS 5f
 cwire_wbl xslice.WBL VSS 5f
 ccouple xslice.WBL xslice.RBL 2f
