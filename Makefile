@@ -12,10 +12,13 @@ VECTORS := $(patsubst tests/cases/%.pattern,build/vectors/%.spice,$(PATTERNS))
 MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
 KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
+# The device-limit checks read the slice as the benches simulate it, extracted
+SLICE := build/extracted/column_slice.spice
+CHECKED := $(filter-out build/column_slice.spice,$(NETLISTS)) $(SLICE) $(EXTRACTED)
 
 .PHONY: all netlists benches layout sim signoff tests check characterise power_up_orders clean
 
-all: netlists benches
+all: netlists layout benches
 
 benches: $(VECTORS) build/soa/phegainram.spice build/soa/slice.spice
 
@@ -36,15 +39,17 @@ build/vectors/%.spice: tests/cases/%.pattern scripts/vectors.tcl
 $(EXTRACTED) &: $(CONFIG)
 	signoff extract $(CONFIG) $(KIT_CELLS)
 
-build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
-	@mkdir -p build/soa
-	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(NETLISTS) $(EXTRACTED)
+$(SLICE): build/layout/column_slice.gds build/column_slice.spice $(CONFIG)
+	signoff extract $(CONFIG) column_slice
 
-build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(NETLISTS) $(EXTRACTED)
+build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(CHECKED)
 	@mkdir -p build/soa
-	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(NETLISTS) $(EXTRACTED)
+	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(CHECKED)
 
-# The drawn slice needs Magic; all does not
+build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
+	@mkdir -p build/soa
+	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
+
 layout: build/layout/column_slice.gds
 
 build/layout/column_slice.gds: layout/column_slice.tcl
@@ -61,7 +66,7 @@ tests: all
 	tclsh scripts/tests.tcl
 
 # Tests, then the whole sign-off on every configuration, the pending list and bench times
-check: tests layout
+check: tests
 	tclsh scripts/check.tcl
 
 # Once, outside CI: the chosen power-up order and the three others, on the slice at tt

@@ -9,8 +9,9 @@ retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped h
 .include $ROOT/spice/column.spice
 .include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/retention.spice
+* The extracted slice is flat: cell 5's storage node is xcell5_sn
 .save v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
-+ v(xmacro.xcolumn0.xslice.xcell5.sn)
++ v(xmacro.xcolumn0.xslice.xcell5_sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15)
@@ -65,12 +66,12 @@ let gmin = 1e-16
 * each of the twenty reads
 let first = hold_starts[0]
 let last = hold_ends[20]
-meas tran start_one find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
-meas tran end_one find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
+meas tran start_one find v(xmacro.xcolumn0.xslice.xcell5_sn) at=$&first
+meas tran end_one find v(xmacro.xcolumn0.xslice.xcell5_sn) at=$&last
 let first = hold_starts[21]
 let last = hold_ends[41]
-meas tran start_zero find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&first
-meas tran end_zero find v(xmacro.xcolumn0.xslice.xcell5.sn) at=$&last
+meas tran start_zero find v(xmacro.xcolumn0.xslice.xcell5_sn) at=$&first
+meas tran end_zero find v(xmacro.xcolumn0.xslice.xcell5_sn) at=$&last
 let hold = hold_ends[20] - hold_starts[0]
 let droop_one_mv = (start_one - end_one) * 1e3
 let rise_zero_mv = (end_zero - start_zero) * 1e3

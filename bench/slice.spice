@@ -61,7 +61,48 @@ xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column
-cwell_load VNEG VDD 635f
+cwell_load VNEG VDD 1740f
+
+* WIRE LOADS
+* Fifteen times the slice's own wire on each line that crosses it, from the slice's
+* extraction of 2026-12-23 (314.8 fF of wiring): 2.4 fF a write wordline, 2.48 fF a read
+* wordline, 1.44 fF on PRE_b, 1.31 fF on CLAMP_b and 6.87 fF on SAE, every coupling lumped
+* to VSS
+cwire_wwl0 WWL0 VSS 36f
+cwire_rwl0 RWL0 VSS 37.2f
+cwire_wwl1 WWL1 VSS 36f
+cwire_rwl1 RWL1 VSS 37.2f
+cwire_wwl2 WWL2 VSS 36f
+cwire_rwl2 RWL2 VSS 37.2f
+cwire_wwl3 WWL3 VSS 36f
+cwire_rwl3 RWL3 VSS 37.2f
+cwire_wwl4 WWL4 VSS 36f
+cwire_rwl4 RWL4 VSS 37.2f
+cwire_wwl5 WWL5 VSS 36f
+cwire_rwl5 RWL5 VSS 37.2f
+cwire_wwl6 WWL6 VSS 36f
+cwire_rwl6 RWL6 VSS 37.2f
+cwire_wwl7 WWL7 VSS 36f
+cwire_rwl7 RWL7 VSS 37.2f
+cwire_wwl8 WWL8 VSS 36f
+cwire_rwl8 RWL8 VSS 37.2f
+cwire_wwl9 WWL9 VSS 36f
+cwire_rwl9 RWL9 VSS 37.2f
+cwire_wwl10 WWL10 VSS 36f
+cwire_rwl10 RWL10 VSS 37.2f
+cwire_wwl11 WWL11 VSS 36f
+cwire_rwl11 RWL11 VSS 37.2f
+cwire_wwl12 WWL12 VSS 36f
+cwire_rwl12 RWL12 VSS 37.2f
+cwire_wwl13 WWL13 VSS 36f
+cwire_rwl13 RWL13 VSS 37.2f
+cwire_wwl14 WWL14 VSS 36f
+cwire_rwl14 RWL14 VSS 37.2f
+cwire_wwl15 WWL15 VSS 36f
+cwire_rwl15 RWL15 VSS 37.2f
+cwire_precharge PRE_b VSS 21.6f
+cwire_clamp CLAMP_b VSS 19.7f
+cwire_sense SAE VSS 103f
 .ends slice
 
 * Column 0's data pin alone: the other fifteen DIN pins have no column behind them here

@@ -9,27 +9,20 @@ xdata DATA_CLOCK DIN VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
 xdata_invert data VSS VSS VDD VDD data_b sky130_fd_sc_hd__inv_1
 
 * SLICE
-* The drawn slice: 16 cells, precharge, reference sampling, sense amplifier and write driver
+* The drawn slice: 16 cells, precharge, reference sampling, sense amplifier and write driver.
+* Benches simulate its extraction, which holds the bitline wires
 xslice WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + PRE_b CLAMP_b SAE data_b VREF ONE_b ZERO_b VDD VNEG VSS column_slice
 
 * WRITE P-WELL
-* One p-well strip on VNEG under the 16 write transistors, 2 um by 42 um, over deep n-well on
-* VDD. Its junction is the 42 fF that the kit's pw2dn card gives at 2 V, as a capacitor: the
-* diode model itself, with 0.9 nohm in series, puts about 1 uA of false current on a node that
-* no source holds. The card's own leakage, about 2 fA, is left out.
-cwell VNEG VDD 42f
+* The drawn strip on VNEG under the 16 write transistors, 3.6 um by 64.6 um, over deep n-well
+* on VDD. Magic does not extract this junction, so it stays here: 116 fF, the 0.5 fF/um2 that
+* the kit's pw2dn card gives at 2 V, as a capacitor. The diode model itself, with 0.9 nohm in
+* series, puts about 1 uA of false current on a node that no source holds. The card's own
+* leakage, about 5 fA, is left out.
+cwell VNEG VDD 116f
 
 * DATA LATCH
 xlatch ONE_b ZERO_b DOUT VDD VSS data_latch
-
-* WIRE LOADS
-* 45 um of metal 1 for each bitline at a 2.6 um cell pitch, about 0.11 fF/um,
-* and 2 fF between RBL and WBL, which run side by side past every cell.
-* Drop these once the slice is simulated from its layout, whose extraction holds them.
-* xslice.RBL names the slice's inner net as ngspice flattens it, schematic or extracted.
-cwire_rbl xslice.RBL VSS 5f
-cwire_wbl xslice.WBL VSS 5f
-ccouple xslice.WBL xslice.RBL 2f
 .ends column

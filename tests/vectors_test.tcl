@@ -55,9 +55,9 @@ check "no expectation for bit 1" {![regexp {read_expect1} $checks]}
 # PRELOAD
 check "preload pattern runs" {[generate vectors_preload.pattern] == 0}
 set sources [slurp [file join $out vectors_preload.spice]]
-check "row 2 bit 1 starts at VDD" {[string first ".ic v(xmacro.xcolumn1.xslice.xcell2.sn)=\{vdd\}" $sources] >= 0}
-check "row 2 bit 0 starts at ground" {[string first ".ic v(xmacro.xcolumn0.xslice.xcell2.sn)=0" $sources] >= 0}
-check "row 9 bit 0 starts at VDD" {[string first ".ic v(xmacro.xcolumn0.xslice.xcell9.sn)=\{vdd\}" $sources] >= 0}
+check "row 2 bit 1 starts at VDD" {[string first ".ic v(xmacro.xcolumn1.xslice.xcell2_sn)=\{vdd\}" $sources] >= 0}
+check "row 2 bit 0 starts at ground" {[string first ".ic v(xmacro.xcolumn0.xslice.xcell2_sn)=0" $sources] >= 0}
+check "row 9 bit 0 starts at VDD" {[string first ".ic v(xmacro.xcolumn0.xslice.xcell9_sn)=\{vdd\}" $sources] >= 0}
 check "no storage node past the pattern's columns" {![regexp {xcolumn2\.} $sources]}
 check "preload after a cycle refused" {[generate vectors_late_preload.pattern] != 0}
 
