@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/phegainram.toml
 BENCH ?= function
 CORNER ?= tt
+JOBS ?= 3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
@@ -12,7 +13,7 @@ MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
 KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 
-.PHONY: all netlists benches sim signoff tests check characterise clean
+.PHONY: all netlists benches sim signoff tests check characterise crossings mismatch_hold clean
 
 all: netlists benches
 
@@ -53,6 +54,13 @@ check: tests
 
 characterise: netlists
 	tclsh scripts/characterise.tcl
+
+# Outside CI: the crossings of the specification's ranges, and the hold with mismatch at sf
+crossings: all
+	signoff run signoff/crossings/crossings.toml -j $(JOBS)
+
+mismatch_hold: all
+	signoff run signoff/crossings/mismatch_hold.toml -j $(JOBS)
 
 clean:
 	rm -rf build spec
