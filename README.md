@@ -103,6 +103,10 @@ The tests, as CI runs them (own tests, then `signoff run` on every configuration
 `.ci/run` installs what is missing and calls `make check`. Other targets: `make netlists`
 (xschem to build/), `make characterise` (gain cell figures into doc/characterisation.rst).
 
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, and `make mismatch_hold` the slice's read after the hold with 10
+mismatch samples at sf. doc/crossings.rst records their last runs, failures included.
+
 ## Tools
 
 The project needs ngspice, xschem, Tcl, make, the SKY130 kit under `$PDK_ROOT` and
