@@ -4,6 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/phegainram.toml
 BENCH ?= function
 CORNER ?= tt
+JOBS ?= 3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
@@ -16,7 +17,7 @@ EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 SLICE := build/extracted/column_slice.spice
 CHECKED := $(filter-out build/column_slice.spice,$(NETLISTS)) $(SLICE) $(EXTRACTED)
 
-.PHONY: all netlists benches layout sim signoff tests check characterise power_up_orders clean
+.PHONY: all netlists benches layout sim signoff tests check characterise power_up_orders crossings mismatch_hold clean
 
 all: netlists layout benches
 
@@ -78,6 +79,13 @@ power_up_orders: all
 
 characterise: netlists
 	tclsh scripts/characterise.tcl
+
+# Outside CI: the crossings of the specification's ranges, and the hold with mismatch at sf
+crossings: all
+	signoff run signoff/crossings/crossings.toml -j $(JOBS)
+
+mismatch_hold: all
+	signoff run signoff/crossings/mismatch_hold.toml -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -105,6 +105,10 @@ The tests, as CI runs them (own tests, then `signoff run` on every configuration
 `make characterise` (gain cell figures into doc/characterisation.rst),
 `make power_up_orders` (the four supply orders on the slice, once, outside CI).
 
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, and `make mismatch_hold` the slice's read after the hold with 10
+mismatch samples at sf. doc/crossings.rst records their last runs, failures included.
+
 ## Tools
 
 The project needs ngspice, xschem, Magic, Tcl, make, the SKY130 kit under `$PDK_ROOT` and
