@@ -47,11 +47,15 @@ xcell12 VNEG WBL VDD RBL VNEG VSS gain_cell
 xcell13 VNEG WBL VDD RBL VNEG VSS gain_cell
 xcell14 VNEG WBL VDD RBL VNEG VSS gain_cell
 xcell15 VNEG WBL VDD RBL VNEG VSS gain_cell
-xwell VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=84 perim=88
+xwell VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=232.6 perim=136.4
 xwrite VSS WBL VDD VSS wbl_driver
-cwire_rbl RBL VSS 5f
-cwire_wbl WBL VSS 5f
-ccouple WBL RBL 2f
+* Wires of the drawn slice, from its extraction of 2026-12-23: RBL 23.0 fF, REF 14.5 fF and
+* WBL 20.3 fF, with 0.48 fF from WBL to RBL and 2.75 fF from WBL to REF, the rest to VSS
+cwire_rbl RBL VSS 22.5f
+cwire_ref REF VSS 11.7f
+cwire_wbl WBL VSS 17.1f
+ccouple_rbl WBL RBL 0.48f
+ccouple_ref WBL REF 2.75f
 xprecharge PRE_b CLAMP_b RBL LEVEL rbl_precharge
 xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
 xsense SAE RBL REF ONE_b ZERO_b VDD VSS sense_amp

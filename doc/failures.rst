@@ -253,3 +253,26 @@ Kit flip-flops past the PMOS junction limit
   on its gate. A transmission-gate flip-flop of our own, with no stack, came to -0.052 V at
   tt in the same block run. Not fixed: device_voltage stays pending (Device voltage
   attempts, attempt 3).
+
+Column slice
+------------
+
+REF beside RBL in the first riser order
+  The first periphery wiring of the drawn slice ran the REF riser beside RBL for 40 um, and
+  the extraction gave 5.06 fF between them. Retention at tt on that slice read with 186.5 mV
+  of separation and one error, DOUT high before the second read of the stored 0. We moved
+  the risers so that RBL and REF never run side by side and mirrored the latch's nets
+  (0.20 fF from RBL to REF). The same run then gave 208.7 mV and no error (Layout).
+
+Deep n-wells of neighbouring slices too close
+  Each slice closes its own deep n-well with an n-well ring, so two slices side by side put
+  their deep n-wells 3.4 um apart, under the 6.3 um that the kit's rules ask. Not fixed: the
+  slice passes DRC alone, and the macro, which is not drawn, needs one deep n-well under two
+  mirrored columns or under all sixteen.
+
+Probes of the slice's inner nets lost under the extraction
+  signoff renames an inner-net probe (xdut.xcell5.sn to xdut.xcell5_sn) only where the
+  drawn cell is instanced in the deck itself. Our slice sits three levels down, so the
+  retention deck's .ic lines stopped ngspice with a syntax error on the extracted slice. The
+  benches and the vector generator now name the extracted nets (xslice.xcell5_sn), since
+  every bench that probes them simulates the extraction.
