@@ -33,6 +33,9 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@test -s $@
 
+# The slice's netlist carries copies of the leaf cells it holds
+build/column_slice.spice: $(filter-out xschem/column_slice.sch,$(SCHEMATICS))
+
 build/vectors/%.spice: tests/cases/%.pattern scripts/vectors.tcl
 	tclsh scripts/vectors.tcl $< build/vectors
 

@@ -268,7 +268,7 @@ foreach {net x} $riser_x {
 set ref_x [dict get $riser_x REF]
 set ref_bottom [expr {[track_y 6 REF below] - 0.6}]
 set mim_y [expr {$ref_bottom - 1.6 - 2.6}]
-mim xc1 2.6 $mim_y 2.2
+mim xc1 2.6 $mim_y 2.4
 rect metal3 [expr {$ref_x - 0.17}] [expr {$ref_bottom - 0.2}] [expr {$ref_x + 0.17}] [expr {$ref_bottom + 0.2}]
 via via3 $ref_x $ref_bottom
 rect metal4 3.75 [expr {$ref_bottom - 0.18}] [expr {$ref_x + 0.18}] [expr {$ref_bottom + 0.18}]
