@@ -6,15 +6,15 @@ Rpackage host package 0.5
 Lpackage package host_decap 1n
 Chost host_decap 0 200p
 Rgrid host_decap VDD 1
-XCvdd VDD 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCvdd VDD 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
 Vvneg vneg_host 0 {vneg}
 Rvneg vneg_host VNEG 100
-XCvneg VNEG 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+XCvneg VNEG 0 sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 m=1
 
 * VREF NETWORK
 Vvref vref_host 0 {vdd-0.2}
 Rvref vref_host VREF 1k
-XCvref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1 m=1
+XCvref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=80 L=80 MF=1 m=1
 
 * CONTROL
 * 4 ns strobe cycles in the macro's order: the strong clamps let go at 0.6 ns, precharge at

@@ -1,7 +1,7 @@
 * SLICE
 * The periphery and column 0, with the load of the other fifteen columns on every line that
 * crosses them. Each load is one device as wide as the fifteen it stands for. VREF samples
-* onto column 0's reference alone, behind the macro's 10 pF of decoupling.
+* onto column 0's reference alone, behind the macro's 12.8 pF of decoupling.
 .subckt slice CLK A0 A1 A2 A3 RE WE TM DIN0 DOUT0 VREF VDD VDDH VNEG VSS
 xperiphery CLK A0 A1 A2 A3 RE WE TM DATA_CLOCK PRE_b SAE CLAMP_b
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15

@@ -209,8 +209,8 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - VDD decoupling five times the array
      - 100 um by 100 um of MIM where 2 pF was budgeted
      - moderate
-     - VDD decoupling cut to 4 pF (a 45 um square MIM, 2,025 um2), sized by a function run at ss: the step from PRE_b release to SAE is 9.0 mV, against 8.3 mV with 20 pF. VDDH, VNEG and VREF keep the plan's values (2, 2 and 10 pF) and are not sized down by a run yet
-     - function bench at ss (VDD step from PRE_b release to SAE), pending list
+     - Each capacitor sized by function runs at its worst corner, 9,821 um2 in all. VDD 4 pF (45 um square, 2,025 um2) at ss: step from PRE_b release to SAE 9.0 mV, against 8.3 mV with 20 pF. VDDH 0.21 pF (10 um, 100 um2) at ss: wordline dip 0.53 mV, set by the grid. VNEG 2.6 pF (36 um, 1,296 um2) at fs: write bump 19.4 mV against 20 mV. VREF 12.8 pF (80 um, 6,400 um2) at ff: error at the end of sampling 9.8 mV against 10 mV. Each column's own switch injection differs from its RBL twin's by up to 11.5 mV at fs, which the decoupling cannot remove (pending list)
+     - function bench: vdd_step_mv at ss, vddh_dip_mv at ss, vneg_bump_mv at fs, vref_net_error_mv at ff; Decoupling, sections Sizes and Runs
    * - L13
      - Device-voltage check blind to most of the macro
      - Level-shifter nodes at -0.51 to -0.55 V, 2.26 V across a decoder device, 790 kit-cell transistors unchecked

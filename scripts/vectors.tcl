@@ -188,6 +188,7 @@ proc write_checks {file} {
   puts $handle ".control"
   puts $handle "let dout_errors = 0\nlet wwl_errors = 0"
   set edges {}
+  set write_edges {}
   set hold_starts {}
   set hold_ends {}
   set rows {}
@@ -205,6 +206,9 @@ proc write_checks {file} {
     }
     puts $handle "* [dict get $cycle kind] row [dict get $cycle row] at [ns $time]n"
     puts $handle "meas tran level find v(vdd) at=$at\nlet threshold = level / 2"
+    if {[dict get $cycle kind] eq "write"} {
+      lappend write_edges [ns $time]e-9
+    }
     if {[dict get $cycle kind] eq "read"} {
       lappend edges [ns $time]e-9
       lappend rows [dict get $cycle row]
@@ -261,6 +265,9 @@ proc write_checks {file} {
     for {set bit 0} {$bit < $columns} {incr bit} {
       puts $handle "compose read_expect$bit values [lmap e $expects {lindex $e $bit}]"
     }
+  }
+  if {[llength $write_edges]} {
+    puts $handle "compose write_edges values [join $write_edges]"
   }
   if {[llength $hold_starts]} {
     puts $handle "compose hold_starts values [join $hold_starts]"

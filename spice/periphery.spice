@@ -99,10 +99,14 @@ cwire_wwl15 WWL15 VSS 6f
 cwire_rwl15 RWL15 VSS 6f
 
 * DECOUPLING
-* MIM above the array and periphery. 4 pF on VDD holds its step from PRE_b release to SAE at
-* 9.0 mV at ss, against 8.3 mV with 20 pF and a 20 mV budget
+* MIM above the array and periphery, each sized by function runs at its worst corner
+* VDD: step from PRE_b release to SAE 9.0 mV at ss with 4 pF, 8.3 mV with 20 pF, budget 20 mV
 xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-xdecouple_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71
+* VDDH: wordline dip 0.53 mV at ss with this 0.2 pF and with 2 pF, budget 20 mV
+xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* VNEG: write bump 19.4 mV at fs with this 36 um square, 20.4 mV with 32 um, budget 20 mV
+xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+* VREF: 16 sampling switches opening at once step VREF, 9.8 mV at ff with this 80 um square,
+* 11.1 mV with 75 um, budget 10 mV
+xdecouple_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80
 .ends periphery

@@ -25,6 +25,7 @@ check "address bit 2 stays low" {[regexp -line {^vsource_a2 source_a2 0 pwl\( 0n
 check "DIN flips at the read edge, not before" {[string first "120n {vdd} 120.1n 0" $sources] >= 0}
 check "run ends after the closing idle" {[regexp {let t_stop = 1.4e-07} $sources]}
 check "read edge recorded" {[regexp {compose read_edges values 120e-9\s} $checks]}
+check "write edge recorded" {[regexp {compose write_edges values 110e-9\s} $checks]}
 check "bit 0 expected high, checked at the end of the read" {[regexp {meas tran level find v\(dout0\) at=129.8n\nif level lt threshold} $checks]}
 check "bit 1 expected low" {[regexp {meas tran level find v\(dout1\) at=129.8n\nif level gt threshold} $checks]}
 check "idle wordlines held to VNEG" {[regexp {let offset = v\(xmacro.wwl15\) - v\(vneg\)} $checks]}

@@ -119,4 +119,4 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 | scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation |
 | tests/ | own tests, cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failures, power-up, characterisation, attempt records |
+| doc/ | design review, failures, power-up, characterisation, decoupling, attempt records |
