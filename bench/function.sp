@@ -124,8 +124,8 @@ while index lt length(read_edges)
     let vref_net_error = abs(vref_open - vref_settled)
   end
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran reference find v(xmacro.xcolumn{$column}.ref) at=$&t_open
-    meas tran bitline find v(xmacro.xcolumn{$column}.rbl) at=$&t_open
+    meas tran reference find v(xmacro.xcolumn{$column}.xslice.ref) at=$&t_open
+    meas tran bitline find v(xmacro.xcolumn{$column}.xslice.rbl) at=$&t_open
     if abs(reference - vref_settled) gt vref_error
       let vref_error = abs(reference - vref_settled)
       set vref_worst = "column $column, read at $&edge"
