@@ -14,7 +14,7 @@ Target                        Configuration                               Benche
 ``make mismatch_hold``        signoff/crossings/mismatch_hold.toml        retention
 ============================  ==========================================  ===================
 
-Both runs are on the schematic. The column layout is not drawn yet, so retention and
+Both runs are on the schematic, made before the column slice was drawn, so retention and
 testmode ran on the schematic slice (periphery, column 0 and the other columns as loads),
 access on the schematic macro and offset on 16 schematic columns. The kit cells are
 simulated from their extracted layout, as in the main configuration. Both configurations are
@@ -24,6 +24,11 @@ check while no cell has a layout.
 The runs were made on 2026-12-23 at commit c252130 of the crossings branch, whose circuits,
 benches and vectors are those of commit 0aa72cc. ``make crossings`` ran from 08:42 to
 09:14 UTC and ``make mismatch_hold`` from 09:14 to 09:24 UTC, each with ``JOBS=3``.
+
+The slice is now drawn, and every macro and slice bench simulates its extraction. The
+crossings and the mismatch run have not been made again on it, so the figures below are
+those of the schematic slice with the estimated bitline wires, the plan's decoupling, the
+2.2 um reference MIM and the first precharge release. The pending list says so.
 
 Crossings
 ---------

@@ -155,7 +155,7 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - The 0 reaches the strobe 150 mV from the reference
      - The reference capacitance was 30 fF against 15.9 fF of RBL, so kickback and injection were not common-mode. The offset bench loaded both inputs with equal MIMs
      - serious
-     - Reference MIM, switches and sense input equal the RBL as built (13.9 fF each, small signal at tt). Input pair 1 um2
+     - Reference MIM, switches and sense input equal the RBL as built (13.9 fF each, small signal at tt, schematic). Input pair 1 um2. The drawn slice put 23.0 fF of wire on RBL and 14.5 fF on REF, and the reference MIM grew from 2.2 to 2.4 um to centre the offset again (Layout)
      - offset bench with each RBL on its column's real network. Retention bench prints the separation of a 1 and of a 0 apart
    * - L4
      - Test-mode entry takes two cycles
@@ -179,8 +179,8 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - Neighbouring slices never extracted together
      - Sixteen copies of one extracted slice miss the coupling between adjacent slices' edge lines
      - serious
-     - Quiet rails on both long edges of the slice, to be drawn with the layout
-     - column slice layout (not drawn yet, pending)
+     - Quiet rails on both long edges of the drawn slice: VSS on one, VDD with the VSS spine on the other
+     - column slice layout and its extraction, which every macro and slice bench simulates (Layout)
    * - L8
      - Separation budget has no room for VREF error
      - A 1 at 300 mV and a 0 at 100 mV below VDD leave exactly 100 mV

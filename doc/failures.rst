@@ -276,3 +276,19 @@ Probes of the slice's inner nets lost under the extraction
   retention deck's .ic lines stopped ngspice with a syntax error on the extracted slice. The
   benches and the vector generator now name the extracted nets (xslice.xcell5_sn), since
   every bench that probes them simulates the extraction.
+
+Offset pushed to its limit by the drawn wires
+  With the bitlines of the offset bench loaded by the drawn slice's wires (RBL 23.0 fF, REF
+  14.5 fF), the 3-sigma band at tt came to -29.99 to +22.1 mV. RBL now carried 8.5 fF more
+  than REF, so kickback and injection were no longer common-mode. We grew the reference MIM
+  from 2.2 to 2.4 um: -26.6 to +24.8 mV.
+
+Read access over the stretch row on the drawn slice
+  Access at tt went from 2.75 to 3.16 ns with the extracted slice. The weak release PMOS of
+  timing_control (W 0.6 um) raised PRE_b 0.23 ns later on its drawn wire, and the strobe
+  chain follows PRE_b. W 1.2 um gives 2.81 ns.
+
+Stale probe paths after the decoupling measurements
+  The VREF error measurement of the function bench was written against the column before
+  the slice, so on the extracted slice every one of its 32 finds failed and the run gave no
+  figure. It now probes the slice's nets.

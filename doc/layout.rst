@@ -33,7 +33,7 @@ Sense latch NMOS, WBL driver NMOS       9.0           9.5          XM4, XM5, XM1
 Sense latch PMOS, WBL driver PMOS       9.0           5.4          XM6 to XM9, MP
 Reset, precharge, reference switches    9.0           6.7          XM10, XM11, two W 1 PMOS
 Clamp switches                          9.0           6.8          two W 4 PMOS
-Reference capacitor                     9.0           4.7          2.2 by 2.2 um MIM
+Reference capacitor                     9.0           4.7          2.4 by 2.4 um MIM
 ======================================  ============  ===========  ==========================
 
 - Each cell row holds MR in the substrate at the left, the RBL line, and MW in the VNEG
@@ -99,7 +99,25 @@ now             208.7            0         1.601 to 1.619
 ==============  ===============  ========  =============
 
 The error of the first order was DOUT found high before the second read of the stored 0.
-It went with the reordering and was not traced further.
+It went with the reordering and was not traced further. These three runs had the 2.2 um
+reference MIM and the first precharge release, before the two changes below.
+
+On the drawn slice
+~~~~~~~~~~~~~~~~~~
+
+The extraction put more wire on the bitlines than the column's estimate: RBL 23.0 fF where
+we had 7 fF, REF 14.5 fF, WBL 20.3 fF, 1.44 fF on PRE_b in each slice. Two rows moved, and
+we changed two sizes (runs at tt, 2026-12-23, on the extracted slice):
+
+- The offset bench, with its bitlines loaded by these wires, gave a 3-sigma band of -29.99
+  to +22.1 mV (mean -3.9 mV), 8 uV inside the limit. The reference MIM went from 2.2 to
+  2.4 um, which brought it to -26.6 to +24.8 mV (mean -0.9 mV, sigma 8.6 mV). A 3 um MIM
+  moved the offset past the other way (+9.3 mV without mismatch), and 2.6 um needs the
+  via2 beside it moved for capm.8.
+- Access at tt went from 2.75 to 3.16 ns, over the 3 ns stretch row. PRE_b rose later on
+  its wire, and the strobe chain follows it. The release PMOS of timing_control went from
+  W 0.6 to 1.2 um, and access came to 2.81 ns.
+
 
 Left out
 ~~~~~~~~
