@@ -329,3 +329,13 @@ once at tt with two mismatch samples (offset -11.1 and +9.3 mV). The 30-sample
 sense_offset row has not been rerun with these copies. The slice benches take the
 macro's periphery, so retention and testmode get the new sizes with no copy, and neither
 has been rerun.
+
+On the extracted slice
+----------------------
+
+The sizing runs above were on the schematic slice. In the CI run of fac9487, with the
+extracted slice, the VNEG bump is 21.1 mV at tt, 22.9 mV at fs and 20.3 mV at sf, over the
+20 mV criterion at VNEG -0.2 V. The drawn wordlines carry more wire than the estimate. VNEG
+has not been sized again, and the pending list says so. The other three still meet their
+criteria there: VDD step 8.9 to 12.1 mV, VDDH dip 0.65 to 1.40 mV, VREF net error 4.5 to
+9.5 mV.

@@ -292,3 +292,10 @@ Stale probe paths after the decoupling measurements
   The VREF error measurement of the function bench was written against the column before
   the slice, so on the extracted slice every one of its 32 finds failed and the run gave no
   figure. It now probes the slice's nets.
+
+Write wordline pulled below VLOW by its read wordline
+  In the drawn slice each row's WWL and RWL run side by side across the slice, 0.95 fF
+  between them, 15 fF over sixteen slices. When a read wordline falls, the idle write
+  wordline beside it dips 0.33 V below VLOW at tt, which forward-biases its driver's drain
+  (CI run of fac9487). Not fixed: a VSS line between the two wordlines, or a wider gap,
+  would cut it. device_voltage stays pending.

@@ -45,6 +45,10 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        own flip-flop alone does not meet the limit, and the macro's other worst nodes
        (decoder outputs, timing_control stacks) stay
 
+The CI run of fac9487, with the extracted slice, gave -0.473 V at ss and -0.333 V at tt.
+The drawn slice added a worst node at tt: a write wordline held at VLOW dips 0.33 V below it
+as its read wordline falls, through 0.95 fF between them in each slice.
+
 What the attempts show
 ----------------------
 

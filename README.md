@@ -29,38 +29,49 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). They come from one run
-of `.ci/run` on a clean clone, whose `signoff run` writes the same rows to
-build/signoff/phegainram/spec/table.md. The corners are those of the locked limits: tt
-(1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C), ss (1.71 V, 0 C), ff (1.89 V, 70 C), fs (1.71 V,
-0 C) and sf (1.89 V, 70 C), with each row's own temperature where it names one. Rows not
-met are in signoff/pending.
+Every figure below comes from one run of `.ci/run` on a clean clone of fac9487
+(2026-12-23), whose `signoff run` writes the same rows to build/signoff/NAME/spec/table.md.
+The column slice is drawn: every macro and slice bench simulates its extraction
+(capacitance only) inside the schematic periphery, and signoff labels such a row
+"schematic" because the periphery has no layout. The offset bench runs 16 schematic
+columns whose bitlines carry the drawn slice's wires. The corners are those of the locked
+limits: tt (1.8 V, VDDH 3.3 V, VNEG -0.2 V, 27 C), ss (1.71 V, 0 C), ff (1.89 V, 70 C), fs
+(1.71 V, 0 C) and sf (1.89 V, 70 C), with each row's own temperature where it names one.
+Rows not met are in signoff/pending.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 (DOUT bits, idle wordlines, switch overlap, strobe count) | tt | function_long |
-| function | 0 errors | 0 at every corner | all five | function |
-| device_voltage | at least 0 V | -0.469 V, not met (-0.326 V at tt) | ss | function |
-| read_access | at most 5 ns | 2.11 to 3.64 ns | worst ss, 0 C | access |
-| read_access_stretch | at most 3 ns | 2.75 ns | tt | access |
-| read_separation | at least 100 mV | 162 to 174 mV | worst sf, 70 C | retention, slice |
-| retention | 0 errors | 0 at every corner | all five, 70 C | retention, slice |
-| sense_offset, 3 sigma | within 30 mV | -26.6 to +23.3 mV (mean -1.7 mV, sigma 8.3 mV, 30 samples) | tt | offset |
-| test_mode_droop | at least 10 | 29.1 (0.95 against 27.6 mV/ms) | tt, 27 C | testmode, slice |
-| power | at most 1.5 mW | 0.824 mW (VDD 0.729 mW, VDDH 0.094 mW, static 0.2 uW) | tt | power |
+| Row | Limit | Figure | Where | Bench | View |
+|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 (DOUT bits, idle wordlines, switch overlap, strobe count) | tt | function_long | extracted slice |
+| function | 0 errors | 0 at every corner | all five | function | extracted slice |
+| device_voltage | at least 0 V | -0.473 V, not met (-0.333 V at tt) | ss | function | extracted slice |
+| read_access | at most 5 ns | 2.20 to 3.68 ns | worst ss, 0 C | access | extracted slice |
+| read_access_stretch | at most 3 ns | 2.81 ns | tt | access | extracted slice |
+| read_separation | at least 100 mV | 203 to 214 mV | worst ff, 70 C | retention, slice | extracted slice |
+| retention | 0 errors | 0 at every corner | all five, 70 C | retention, slice | extracted slice |
+| sense_offset, 3 sigma | within 30 mV | -26.6 to +24.8 mV (mean -0.9 mV, sigma 8.6 mV, 30 samples) | tt | offset | schematic, drawn wires |
+| test_mode_droop | at least 10 | 29.1 (0.82 against 23.8 mV/ms) | tt, 27 C | testmode, slice | extracted slice |
+| power | at most 1.5 mW | 0.930 mW (VDD 0.817 mW, VDDH 0.114 mW, static 0.9 uW) | tt | power | extracted slice |
+| column_slice: read_separation | at least 100 mV | 203 to 214 mV, not judged by signoff (pending, tool) | worst ff, 70 C | retention, slice | extracted slice |
 
-Other figures of the same run, at tt unless named:
+The column slice itself (signoff/column_slice.toml, same run): DRC clean in the kit's
+KLayout deck and Magic's rules, LVS matched (66 devices, 42 ports), 314.8 fF of extracted
+wiring, 9.0 um by 112.6 um (1,014 um2). Its planted fault, tests/faults/column_slice_no_deep_nwell.patch,
+fails LVS.
 
-| Figure | Value | Bench |
-|---|---|---|
-| least device margin by class: thin NMOS, thin PMOS, thick NMOS, thick PMOS | -0.264, -0.208, -0.120, -0.162 V | function |
-| least device margin, kit cells' NMOS and PMOS | -0.217, -0.326 V | function |
-| VDD peak after the ramp, step from PRE_b release to SAE | 1.811 V, 10.4 mV (9.4 to 12.1 mV over the corners) | function |
-| VNEG and VDDH current in normal mode (writes and reads) | 26.2 uA out of the VNEG pin, 37.6 uA | function |
-| charge of a test-mode entry, VNEG and VDDH | 0.60 pC, 0.66 pC | function |
-| charge of a test-mode exit, VNEG and VDDH | 0.44 pC, 0.39 pC | function |
-| separation of a 1 and of a 0 at the strobe after the hold | 560 mV and 169 mV (471 and 162 mV at sf) | retention, slice |
-| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C | 17.7 and 28.2 mV (174 and 105 mV at sf) | retention, slice |
+Other figures of the same run, at tt unless named (function bench, extracted slice):
+
+| Figure | Value |
+|---|---|
+| least device margin by class: thin NMOS, thin PMOS, thick NMOS, thick PMOS | -0.264, -0.172, -0.333, -0.083 V |
+| least device margin, kit cells' NMOS and PMOS | -0.215, -0.327 V |
+| VDD peak after the ramp, step from PRE_b release to SAE | 1.811 V, 10.3 mV (8.9 to 12.1 mV over the corners) |
+| VDDH dip in a write, VNEG bump as wordlines fall, VNEG back within 3 mV | 1.09 mV, 21.1 mV, 4.1 ns |
+| VREF net error when sampling ends | 6.7 mV (4.5 to 9.5 mV over the corners) |
+| VNEG and VDDH current in normal mode (writes and reads) | 34.4 uA out of the VNEG pin, 45.4 uA |
+| charge of a test-mode entry, VNEG and VDDH | 0.62 pC, 0.66 pC |
+| charge of a test-mode exit, VNEG and VDDH | 0.55 pC, 0.39 pC |
+| separation of a 1 and of a 0 at the strobe after the hold (retention) | 532 mV and 211 mV (436 and 207 mV at sf) |
+| SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C (retention) | 15.4 and 20.0 mV (152 and 88 mV at sf) |
 
 The planted fault, tests/faults/vlow_interlock.patch, counted 13 switch-overlap steps in
 function_long at tt in the same run, so function_typical fails with it.
@@ -69,18 +80,23 @@ Wall times of that run, eight ngspice processes sharing eight cores (seconds):
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function (whole macro) | 5 | 330 | 1397 |
-| function_long (whole macro) | 1 | 439 | 439 |
-| access (whole macro) | 11 | 63 | 551 |
-| power (whole macro) | 1 | 206 | 206 |
-| retention (slice) | 5 | 194 | 841 |
-| testmode (slice) | 1 | 26 | 26 |
-| offset | 30 | 65 | 1592 |
+| function (whole macro) | 5 | 276 | 1352 |
+| function_long (whole macro) | 1 | 413 | 413 |
+| access (whole macro) | 11 | 60 | 568 |
+| power (whole macro) | 1 | 194 | 194 |
+| retention (slice) | 10 | 121 | 554 |
+| retention (slice, column_slice configuration) | 5 | 121 | 576 |
+| testmode (slice) | 1 | 17 | 17 |
+| offset | 30 | 38 | 1048 |
 
-The whole `.ci/run` took 20.6 minutes, with 84 minutes of bench simulation and 7 minutes
+The whole `.ci/run` took 20.3 minutes, with 79 minutes of bench simulation and 6.5 minutes
 for the planted fault's function_long run. The plan asks a whole-macro run under 8 minutes
-on one core and a slice run under 3. The retention deck at tt took 184 s alone and 157 to
-183 s in three runs beside others, so the slice sits at its limit (Run-time attempts).
+on one core and a slice run under 3. The retention deck at tt took 191 s alone on the
+extracted slice (Run-time attempts).
+
+Outside CI, `make crossings` and `make mismatch_hold` ran on the schematic slice before it
+was drawn (Corner crossings and the hold with mismatch), and `make power_up_orders` on the
+slice at tt before it was drawn (Power-up).
 
 Gain cell, from `make characterise` (Gain cell characterisation): C_SN is 20.5 fF, SN(1) after a
 write is 1.77 V at tt and 1.67 V at ss, and the read current of a 1 is 191 uA at tt.
@@ -102,12 +118,12 @@ The tests, as CI runs them (own tests, then `signoff run` on every configuration
 
 `.ci/run` installs what is missing and calls `make check`. Other targets: `make netlists`
 (xschem to build/), `make layout` (the column slice in Magic, to build/layout),
-`make characterise` (gain cell figures into doc/characterisation.rst),
+`make characterise` (gain cell figures into the gain cell characterisation),
 `make power_up_orders` (the four supply orders on the slice, once, outside CI).
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, and `make mismatch_hold` the slice's read after the hold with 10
-mismatch samples at sf. doc/crossings.rst records their last runs, failures included.
+mismatch samples at sf. Corner crossings and the hold with mismatch records their last runs, failures included.
 
 ## Tools
 
@@ -122,7 +138,8 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | the periphery, the column and the macro, hand-written SPICE |
 | bench/ | ngspice benches, the host harness they share, and the macro and slice tops |
-| scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation |
+| layout/ | the column slice's Magic script |
+| scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation; the layout plot in Python for KLayout |
 | tests/ | own tests, cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failures, power-up, characterisation, decoupling, attempt records |
