@@ -1,0 +1,38 @@
+model leakage: current out of the gain cell's storage node in the four hold conditions, DC
+* $-names are filled in by scripts/model.tcl, ngspice expands no variables
+.include $HEADER
+.include $NETLIST
+* gmin far below the femtoampere currents measured here
+.option gmin=1e-19 abstol=1e-21
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vneg vneg 0 {vneg}
+vground ground 0 0
+
+* HOLD CONDITIONS
+* Gate at VNEG (hold) or at ground (test mode), WBL at 0 V (low) or VDD (high), p-well on VNEG,
+* read port idle at VDD
+xhold_low vneg ground vdd vdd vneg 0 gain_cell
+xhold_high vneg vdd vdd vdd vneg 0 gain_cell
+xtest_low ground ground vdd vdd vneg 0 gain_cell
+xtest_high ground vdd vdd vdd vneg 0 gain_cell
+vhold_low xhold_low.sn 0 0
+vhold_high xhold_high.sn 0 0
+vtest_low xtest_low.sn 0 0
+vtest_high xtest_high.sn 0 0
+
+.control
+echo "gmin_s = 1e-19"
+foreach level -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8
+  foreach condition hold_low hold_high test_low test_high
+    alter v{$condition} dc = $level
+  end
+  op
+  foreach condition hold_low hold_high test_low test_high
+    let current = -i(v{$condition})
+    echo "leakage $condition $level $&current"
+  end
+end
+.endc
+.end

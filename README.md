@@ -137,7 +137,8 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | the periphery, the column and the macro, hand-written SPICE |
-| bench/ | ngspice benches, the host harness they share, and the macro and slice tops |
+| bench/ | ngspice benches, the host harness they share, and the macro and slice tops; the model bench's decks and Icarus benches under bench/model/ |
+| model/ | the timed real-number SystemVerilog model (Timed real-number model) |
 | layout/ | the column slice's Magic script |
 | scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation; the layout plot in Python for KLayout |
 | tests/ | own tests, cases and planted faults |
