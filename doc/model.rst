@@ -123,7 +123,7 @@ Results
 ``signoff sim signoff/phegainram.toml model --corner tt`` and ``--corner ff`` on the drawn slice
 extracted with capacitance and the schematic periphery, 2026-12-23. Each command runs the
 bench at 70 C with VNEG -0.2 V and at 27 C with the corner's own VNEG, two runs side by side,
-in 96 s at tt and 141 s at ff.
+in 96 to 121 s at tt and 102 to 141 s at ff on the shared machine.
 
 ======================================  ============  =============
 Figure                                  tt, 27 C      ff, 70 C
