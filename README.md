@@ -125,10 +125,17 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 specification's ranges, and `make mismatch_hold` the slice's read after the hold with 10
 mismatch samples at sf. Corner crossings and the hold with mismatch records their last runs, failures included.
 
+Outside CI, `make plots` runs the datasheet's read on the slice at tt and the gain cell's
+hold at each corner (signoff/datasheet/plots.toml), and draws doc/read.png, doc/hold_one.png
+and doc/hold_zero.png with scripts/plot.tcl. `make plots MODEL_DATA=folder` adds the model's
+hold curves, sn_one_CORNER.dat and sn_zero_CORNER.dat in that folder, dashed. The
+Datasheet names each plot's run.
+
 ## Tools
 
 The project needs ngspice, xschem, Magic, Tcl, make, the SKY130 kit under `$PDK_ROOT` and
-`signoff`, the sign-off command installed on the machine. Only a run of `signoff run` whose
+`signoff`, the sign-off command installed on the machine. `make plots` also needs ImageMagick 7
+(`magick`) with the DejaVu Sans font. Only a run of `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signoff/pending`.
 
 ## Layout of the repository
@@ -137,9 +144,9 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | the periphery, the column and the macro, hand-written SPICE |
-| bench/ | ngspice benches, the host harness they share, and the macro and slice tops |
+| bench/ | ngspice benches, the host harness they share, the macro and slice tops, and the datasheet's decks |
 | layout/ | the column slice's Magic script |
-| scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation; the layout plot in Python for KLayout |
+| scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation, datasheet plots; the layout plot in Python for KLayout |
 | tests/ | own tests, cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failures, power-up, characterisation, decoupling, attempt records |
+| doc/ | datasheet and its plots, design review, failures, power-up, characterisation, decoupling, attempt records |
