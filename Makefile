@@ -17,7 +17,7 @@ EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 SLICE := build/extracted/column_slice.spice
 CHECKED := $(filter-out build/column_slice.spice,$(NETLISTS)) $(SLICE) $(EXTRACTED)
 
-.PHONY: all netlists benches layout sim signoff tests check characterise power_up_orders crossings mismatch_hold clean
+.PHONY: all netlists benches layout sim signoff tests check characterise power_up_orders crossings mismatch_hold selftest selftest_flow clean
 
 all: netlists layout benches
 
@@ -79,6 +79,13 @@ power_up_orders: all
 	for bench in $(POWER_UP_ORDERS); do \
 	  signoff sim signoff/crossings/power_up.toml $$bench --corner tt || status=1; \
 	done; exit $${status:-0}
+
+# Self-test sequencer: reset test and bench around the model in Icarus, and the stock flow
+selftest:
+	tclsh scripts/selftest.tcl
+
+selftest_flow:
+	tclsh scripts/selftest_flow.tcl
 
 characterise: netlists
 	tclsh scripts/characterise.tcl

@@ -138,7 +138,9 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - serious
      - The sequencer writes a word to every row and drives its complement on DIN through
        the hold, then repeats with the inverted word; the model's droop depends on WBL
-     - self-test sequencer and model (not built yet, listed as pending)
+     - selftest bench: its pin monitor checks the complement on DIN at every hold edge, and the
+       model's weak cells fail only with it. Planted fault tests/faults/selftest_hold_word.patch.
+       The model is built apart and listed as pending until it lands
    * - L1
      - The read strobe re-arms
      - RWL back at VDD recharged the replica bitline, SAE reset and RWL_EN fired again: three strobes a read, 16.6 pC of VDD charge a read against 1.6 pC a write
