@@ -40,7 +40,7 @@ module reset_bench;
 
   task automatic check(input string where);
     int found = unknown_bits();
-    if (found != 0) $display("unknown outputs %0d at %0t ns, %s", found, $time, where);
+    if (found != 0) $display("unknown outputs %0d at %0t, %s", found, $realtime, where);
     unknowns += found;
   endtask
 
@@ -53,6 +53,7 @@ module reset_bench;
   endtask
 
   initial begin
+    $timeformat(-9, 0, " ns", 0);
     // POWER-UP
     // Tester inputs and DOUT start unknown, as the macro's latch powers up unknown
     test_mode   = 1'bx;
