@@ -103,27 +103,45 @@ module phegainram #(
     return -leakage_a(sn_v, bitline_v, gate_v, factor) / capacitance_f * 1.0e-9;
   endfunction
 
-  // SN after a hold of duration_ns under fixed rails, by fourth-order Runge-Kutta. Steps are
-  // limited by the move of SN and by the change of its rate, which keeps them stable where a
-  // stored level settles against WBL.
+  // Rate's derivative in SN, per nanosecond; never positive, since every term leaks SN toward
+  // WBL or the well harder the further it stands from them
+  function automatic real stiffness(real sn_v, real bitline_v, real gate_v, real factor);
+    return (drift(sn_v + 1.0e-3, bitline_v, gate_v, factor)
+          - drift(sn_v - 1.0e-3, bitline_v, gate_v, factor)) / 2.0e-3;
+  endfunction
+
+  // SN after a hold of duration_ns under fixed rails. Steps are limited by the move of SN.
+  // Where the rate changes little over a step, fourth-order Runge-Kutta. Where it would change
+  // more, SN sits near a level held against WBL (a very leaky cell there needs steps of well
+  // under a nanosecond), so take an implicit Euler step, which is stable at any length.
   function automatic real advance(real sn_v, real duration_ns, real bitline_v, real gate_v,
                                   real factor);
-    real left_ns, step_ns, rate, stiffness, k1, k2, k3, k4;
+    real left_ns, step_ns, rate, slope, next_v, correction, k1, k2, k3, k4;
     left_ns = duration_ns;
     while (left_ns > 0.0) begin
       rate = drift(sn_v, bitline_v, gate_v, factor);
-      stiffness = (drift(sn_v + 1.0e-3, bitline_v, gate_v, factor)
-                 - drift(sn_v - 1.0e-3, bitline_v, gate_v, factor)) / 2.0e-3;
-      if (stiffness < 0.0) stiffness = -stiffness;
+      slope = stiffness(sn_v, bitline_v, gate_v, factor);
       step_ns = left_ns;
       if (rate * step_ns > STEP_V) step_ns = STEP_V / rate;
       if (-rate * step_ns > STEP_V) step_ns = -STEP_V / rate;
-      if (stiffness * step_ns > STEP_CHANGE) step_ns = STEP_CHANGE / stiffness;
-      k1 = rate;
-      k2 = drift(sn_v + 0.5 * step_ns * k1, bitline_v, gate_v, factor);
-      k3 = drift(sn_v + 0.5 * step_ns * k2, bitline_v, gate_v, factor);
-      k4 = drift(sn_v + step_ns * k3, bitline_v, gate_v, factor);
-      sn_v = sn_v + step_ns * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+      if (-slope * step_ns <= STEP_CHANGE) begin
+        k1 = rate;
+        k2 = drift(sn_v + 0.5 * step_ns * k1, bitline_v, gate_v, factor);
+        k3 = drift(sn_v + 0.5 * step_ns * k2, bitline_v, gate_v, factor);
+        k4 = drift(sn_v + step_ns * k3, bitline_v, gate_v, factor);
+        sn_v = sn_v + step_ns * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+      end else begin
+        // Newton on next_v = sn_v + step_ns * drift(next_v)
+        next_v = sn_v;
+        for (int i = 0; i < 30; i++) begin
+          slope = stiffness(next_v, bitline_v, gate_v, factor);
+          correction = (next_v - sn_v - step_ns * drift(next_v, bitline_v, gate_v, factor))
+                     / (1.0 - step_ns * slope);
+          next_v = next_v - correction;
+          if (correction < 1.0e-9 && correction > -1.0e-9) break;
+        end
+        sn_v = next_v;
+      end
       left_ns = left_ns - step_ns;
     end
     return sn_v;
