@@ -97,39 +97,35 @@ crossings: all
 mismatch_hold: all
 	signoff run signoff/crossings/mismatch_hold.toml -j $(JOBS)
 
-# Outside CI: the datasheet's waveforms, from runs on the slice and on the gain cell. MODEL_DATA
-# names a folder of the model bench's curves, sn_one_CORNER.dat and sn_zero_CORNER.dat for the
-# values in MODEL_VALUES, drawn dashed. MODEL_XSCALE takes their time column to ms.
+# Outside CI: the datasheet's waveforms. The read runs on the slice at tt, and the hold curves
+# are the model bench's own traces at each corner, transistors solid and the model dashed.
 PLOTS := signoff/datasheet/plots.toml
 HOLD_CORNERS := tt ss ff fs sf
-HOLD_RUNS := build/plots/hold/spec/hold
+MODEL_RUNS := build/plots/model/spec/model
 READ_RUN := build/plots/read/spec/read/tt
-MODEL_DATA ?=
-MODEL_VALUES ?= one zero
-MODEL_XSCALE ?= 1e3
 comma := ,
 empty :=
 space := $(empty) $(empty)
-hold_curves = $(foreach corner,$(HOLD_CORNERS),-curve $(HOLD_RUNS)/$(corner)_temp_70.0_vneg_-0.2/sn_$(1).dat $(corner))
-model_curves = $(if $(and $(MODEL_DATA),$(filter $(1),$(MODEL_VALUES))),-dashed-xscale $(MODEL_XSCALE) \
-  $(foreach corner,$(HOLD_CORNERS),-dashed $(MODEL_DATA)/sn_$(1)_$(corner).dat "$(corner) model"))
-HOLD_NOTE := signoff sim $(PLOTS) hold --corner C --at temp=70 --at vneg=-0.2, gain_cell schematic
+hold_run = $(MODEL_RUNS)/$(1)_temp_70.0_vneg_-0.2/sn_$(2)
+hold_curves = $(foreach corner,$(HOLD_CORNERS),-curve $(call hold_run,$(corner),$(1))_transistor.dat $(corner) \
+  -dashed $(call hold_run,$(corner),$(1))_model.dat "$(corner) model")
+HOLD_NOTE := signoff sim $(CONFIG) model --corner C --at temp=70 --at vneg=-0.2, extracted slice and model
 
 plots: all
 	signoff sim $(PLOTS) read --corner tt --out build/plots/read
-	signoff sim $(PLOTS) hold --corner $(subst $(space),$(comma),$(HOLD_CORNERS)) \
-	  --at temp=70 --at vneg=-0.2 -j 2 --out build/plots/hold
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(HOLD_CORNERS)) \
+	  --at temp=70 --at vneg=-0.2 -j 3 --out build/plots/model
 	tclsh scripts/plot.tcl doc/read.png -title "Read of a stored 1 and a stored 0, tt, 27 C" \
 	  -xlabel "Time from the read's clock edge (ns)" -ylabel "Voltage (V)" -xscale 1e9 -xrange "-0.5 6" \
 	  -curve $(READ_RUN)/rbl_one.dat "RBL, stored 1" -curve $(READ_RUN)/ref_one.dat "reference, stored 1" \
 	  -curve $(READ_RUN)/rbl_zero.dat "RBL, stored 0" -curve $(READ_RUN)/ref_zero.dat "reference, stored 0" \
 	  -markers $(READ_RUN)/sae.dat -note "signoff sim $(PLOTS) read --corner tt, extracted slice"
 	tclsh scripts/plot.tcl doc/hold_one.png -title "Storage node of a stored 1 in the 1 ms hold, 70 C, VNEG -0.2 V" \
-	  -xlabel "Time (ms)" -ylabel "SN (V)" -xscale 1e3 -xrange "0 1" \
-	  $(call hold_curves,one) $(call model_curves,one) -note "$(HOLD_NOTE)"
+	  -xlabel "Time (ms)" -ylabel "SN (V)" -xrange "0 1" \
+	  $(call hold_curves,one) -note "$(HOLD_NOTE)"
 	tclsh scripts/plot.tcl doc/hold_zero.png -title "Storage node of a stored 0 in the 1 ms hold, 70 C, VNEG -0.2 V" \
-	  -xlabel "Time (ms)" -ylabel "SN (V)" -xscale 1e3 -xrange "0 1" \
-	  $(call hold_curves,zero) $(call model_curves,zero) -note "$(HOLD_NOTE)"
+	  -xlabel "Time (ms)" -ylabel "SN (V)" -xrange "0 1" \
+	  $(call hold_curves,zero) -note "$(HOLD_NOTE)"
 
 clean:
 	rm -rf build spec

@@ -114,8 +114,9 @@ The 1 ms droops that the model is judged against take no part in the fit. The be
 every parameter, the fit's residual, both thresholds, the access times, the transistor and
 model droop of each hold condition with the transistors' current and gmin current, the
 agreement of the four conditions with WBL opposite, and the retention. It writes
-phegainram.parameters and sn_hold.txt (SN against time over the 1 ms hold, transistors and
-model, a stored 1 with WBL low and a stored 0 with WBL high) into its folder.
+phegainram.parameters and four traces of SN against time over the 1 ms hold into its folder:
+sn_one_transistor.dat, sn_one_model.dat, sn_zero_transistor.dat and sn_zero_model.dat (a stored
+1 with WBL low and a stored 0 with WBL high).
 
 Results
 -------

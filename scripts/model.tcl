@@ -318,17 +318,22 @@ foreach line [split $retention_output \n] {
 }
 
 # TRACES
-set trace_path [file join $run_dir sn_hold.txt]
-set handle [open $trace_path w]
-puts $handle "# SN over the 1 ms hold at $corner, $celsius C, VDD $vdd V, VNEG $vneg V, gate at VNEG"
-puts $handle "# stored 1 with WBL at 0 V, stored 0 with WBL at VDD; transistors on the drawn slice, model in Icarus"
-puts $handle "# time_ms transistor_one_v model_one_v transistor_zero_v model_zero_v"
+# SN against time over the 1 ms hold, a stored 1 with WBL at 0 V and a stored 0 with WBL at VDD,
+# gate at VNEG: the transistors on the drawn slice, the model in Icarus. Two columns a file,
+# time in ms and SN in V, for the datasheet's plots.
+set traces [dict create]
 foreach sample $transistor_trace one [dict get $model_traces a0] zero [dict get $model_traces b0] {
     lassign $sample time_ms transistor_one transistor_zero
-    puts $handle [format "%.3f %.6f %.6f %.6f %.6f" $time_ms $transistor_one [lindex $one 1] \
-        $transistor_zero [lindex $zero 2]]
+    dict append traces sn_one_transistor [format "%.3f %.6f\n" $time_ms $transistor_one]
+    dict append traces sn_one_model [format "%.3f %.6f\n" $time_ms [lindex $one 1]]
+    dict append traces sn_zero_transistor [format "%.3f %.6f\n" $time_ms $transistor_zero]
+    dict append traces sn_zero_model [format "%.3f %.6f\n" $time_ms [lindex $zero 2]]
 }
-close $handle
+dict for {name text} $traces {
+    set handle [open [file join $run_dir $name.dat] w]
+    puts -nonewline $handle $text
+    close $handle
+}
 
 if {!$measured} {
     fail "the transistors' droop of a stored 1 gives no agreement figure"
