@@ -462,55 +462,195 @@ Layout
 The drawn column slice, from the GDS of ``make layout``, by scripts/layout_plot.py
 (Layout).
 
+Self-test sequencer
+-------------------
+
+rtl/selftest_sequencer.sv runs the retention test on the macro's pins from the macro's own
+100 MHz clock. It writes a word to every row, holds with the complement of that word on DIN,
+reads every row back and compares, then writes the complement and holds with the word. The
+complement on DIN puts every write bitline opposite to the data in its column through the
+hold, so that a leaky cell cannot pass with WBL at its own value (Design review, R2). Every
+output is a register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 60
+
+   * - Port
+     - Direction
+     - Bits
+     - Function
+   * - clock
+     - in
+     - 1
+     - 100 MHz, the macro's CLK
+   * - reset
+     - in
+     - 1
+     - asynchronous, active high, released in step with clock
+   * - start
+     - in
+     - 1
+     - starts a run at a rising edge while busy is low
+   * - test_mode
+     - in
+     - 1
+     - TM high through the run, taken at start
+   * - pattern
+     - in
+     - 16
+     - word of the first pass, taken at start
+   * - hold_cycles
+     - in
+     - 24
+     - idle cycles between the last write and the first read of each pass, taken at start
+   * - busy
+     - out
+     - 1
+     - high from the start edge to the end of the run
+   * - done
+     - out
+     - 1
+     - high from the end of a run to the next start
+   * - fail_count
+     - out
+     - 6
+     - reads that differed from the written word, 0 to 32
+   * - first_fail_valid
+     - out
+     - 1
+     - a read has failed, and the three fields below name the first
+   * - first_fail_address
+     - out
+     - 4
+     - row of the first failing read
+   * - first_fail_pass
+     - out
+     - 1
+     - 0 with the pattern stored, 1 with its complement
+   * - first_fail_columns
+     - out
+     - 16
+     - DOUT against the expected word, one bit a failing column
+   * - ADDR, RE, WE, DIN, TM
+     - out
+     - 4, 1, 1, 16, 1
+     - the macro's pins
+   * - DOUT
+     - in
+     - 16
+     - the macro's data, taken at the edge after each read's edge
+
+The results hold until the next start. An unknown DOUT counts as a failure in simulation.
+Reset clears every register, so the macro's pins are idle with TM low and every output is 0.
+
+======================================  ========  ==============================================================
+Register                                Bits      Function
+======================================  ========  ==============================================================
+step                                    3         IDLE, ENTER, WRITE, HOLD, READ, LEAVE (one-hot after synthesis)
+word, hold                              16, 24    pattern and hold_cycles taken at start
+count                                   24        cycles left in ENTER, HOLD and LEAVE
+pass                                    1         0 for the pattern, 1 for its complement
+read_sampled, read_row, read_pass       1, 4, 1   the read the macro took at the last edge, compared at this one
+busy, done, fail_count, first_fail_*    1, 1, 6,  the outputs of the same names
+                                        22
+ADDR, RE, WE, DIN, TM                   23        the macro's pins
+======================================  ========  ==============================================================
+
+A run from the start edge, cycle by cycle:
+
+=================  ========================  ==========================================================
+Step               Cycles                    Macro pins
+=================  ========================  ==========================================================
+ENTER              2                         idle, TM set to test_mode at the start edge
+WRITE              16                        WE, ADDR 0 to 15, DIN the pass's word
+HOLD               hold_cycles, at least 1   idle, DIN the complement, loaded at the first idle edge
+READ               16                        RE, ADDR 0 to 15, DIN still the complement
+WRITE, HOLD, READ  as above                  the second pass, the complement written and the word held
+LEAVE              3                         idle, TM low from the first edge, done at the third
+=================  ========================  ==========================================================
+
+- done rises 2 x hold_cycles + 69 cycles after the start edge.
+- TM changes only after an idle edge, and stays steady through two idle edges before the
+  first write and after it falls.
+- Each row is read hold_cycles + 16 cycles after its write. Its write bitline carries the
+  complement for hold_cycles + r of them, r being the row.
+
+==================  ===============  =========================
+hold_cycles         Hold at 100 MHz  Write to read of each row
+==================  ===============  =========================
+0 or 1              10 ns            170 ns
+100,000             1 ms             1.0002 ms
+6,400,000           64 ms            64.0002 ms
+16,777,215 (most)   167.77 ms        167.77 ms
+==================  ===============  =========================
+
+Bench and flow
+~~~~~~~~~~~~~~
+
+The command bench selftest (scripts/selftest.tcl, ``make selftest``) runs the reset test and
+then the self-checking bench in Icarus. The bench runs six sequencers at once, each on a macro
+made of two models (columns 0 to 7 from one and 8 to 15 from the other, so that one macro can
+hold two weak cells). The models read tests/cases/selftest_ff_70c.parameters, the model
+bench's parameters at ff and 70 C. A pin monitor checks what the macro takes at each edge: no
+unknown pin, TM changes only with two idle edges on each side, the complement on DIN at every
+hold edge, the programmed hold, and every row written and read twice. A case ends at its first
+pin error. A weak 1 has 1e3 times the channel leakage and a weak 0 2e8 times, since a 0 that
+rises turns its own write transistor off.
+
+===============  =======================================  ====  ===========  ==============================================
+Run              Weak cells (row, column, stored value)   TM    hold_cycles  Report expected
+===============  =======================================  ====  ===========  ==============================================
+clean            none                                     high  2,000        no failure
+weak_one         5, 3, 1                                  high  2,000        1 failure, row 5, second pass, column 3
+weak_zero        13, 12, 0                                high  25,000       1 failure, row 13, first pass, column 12
+two_weak         11, 0, 1 and 6, 8, 1                     high  2,000        2 failures, row 6 first, column 8
+two_weak_passes  14, 3, 0 and 1, 12, 1                    high  25,000       2 failures, row 14 first (first pass), column 3
+normal_mode      14, 0, 1                                 low   20,000       1 failure, row 14, first pass, column 0
+===============  =======================================  ====  ===========  ==============================================
+
+The command bench selftest_flow (scripts/selftest_flow.tcl, ``make selftest_flow``) takes the
+sequencer through the stock OpenROAD flow on sky130hd at 100 MHz. The flow repairs at the
+slow and fast corners, and the script then times the routed design with its extracted
+parasitics at each corner alone, with a 5 % derate (early 0.95, late 1.05) and the
+constraints of flow/selftest_sequencer.sdc. Violations add the detailed router's last DRC
+report, a DRC check of the final layout with its fill, check_antennas' net count and the
+signal nets without wire. The kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries lie outside the macro's 1.71 to 1.89 V and 0 to 70 C on both sides.
+
+@@SELFTEST_TABLE@@
+
+The planted fault tests/faults/selftest_hold_word.patch leaves the written word on DIN
+through the hold. @@SELFTEST_FAULT@@
+
 Weak-cell screen
 ----------------
 
 A weak cell, one whose write transistor leaks far more than its neighbours', can pass a
 short hold on a tester in normal mode and still lose its data within the specified 1 ms at
 70 C. Test mode raises the hold leakage of every cell by holding the unselected write
-wordlines at ground instead of VNEG. At tt and 27 C a stored 1 droops 29 times faster in
-test mode (23.8 against 0.82 mV/ms, testmode bench), so a weak cell fails within a hold
-that a tester can afford.
-
-The retention self-test sequencer runs the screen on chip, and the tester only starts it
-and reads its result. Its port names and its registers are given by the self-test
-section, to be filled in.
+wordlines at ground instead of VNEG, so a weak cell fails within a hold that a tester can
+afford at room temperature. The self-test sequencer runs the screen on chip, and the tester
+only starts it and reads its result.
 
 Procedure
 ~~~~~~~~~
 
-1. Power up in order: VNEG, then VDDH, then VDD with VREF and the inputs. Wait for VREF
-   to settle.
-2. Set VNEG to -0.2 V, the least hold bias, and the temperature to 27 C, where the
-   test-mode row is specified.
-3. Raise TM, and give two idle cycles before the first access.
-4. Program the hold and start the sequencer. For each of a word and its inverse it
-   writes the word into every row, drives the word's complement on DIN through the
-   programmed hold, so that every write bitline sits opposite to the data in its column,
-   and reads every row back.
-5. Read the fail count and the first failing address. The macro passes with a count of
-   zero.
-6. Lower TM, and give two idle cycles before the next access in normal mode.
+1. Power up in order: VNEG, then VDDH, then VDD with VREF and the inputs. Wait 100 ns for
+   VREF to settle.
+2. Set VNEG to -0.2 V, the least hold bias, at 27 C.
+3. Hold reset for a cycle, then set pattern to 0x5555 (any word serves: each pass stores it
+   and its complement), test_mode to 1 and hold_cycles to 100,000 (1 ms), and pulse start.
+   The sequencer raises TM and gives two idle cycles before its first write.
+4. Wait for done, 200,069 cycles after start (2.0007 ms).
+5. Read fail_count. The macro passes with 0. Otherwise first_fail_address, first_fail_pass
+   and first_fail_columns name the first failing read, and fail_count the failing reads.
+6. The sequencer lowers TM and gives two idle cycles before done. Normal accesses may follow.
 
-With both the word and its inverse, every cell holds a 1 and a 0, each against the
-opposite write bitline, as in the retention row.
+With the word and its inverse every cell holds a 1 and a 0, each against the opposite
+write bitline, as in the retention row.
 
 The hold
 ~~~~~~~~
 
-The sequencer counts the hold in clock cycles, 100,000 a millisecond. At tt in test mode
-at 27 C a stored 1 droops about 24 mV in 1 ms, at the testmode bench's rate. That is more
-than the 1 ms hold in normal mode at 70 C gives a typical cell (16.9 mV in the hold deck,
-15.4 mV in the retention row), so a 1 ms test-mode hold screens at least as hard as the
-specified hold for a typical cell. The hold that sets the screen's margin against a given
-leakage comes from the model bench, and is not set yet.
-
-Not covered yet
----------------
-
-- Setup and hold times of the input registers, which no bench searches.
-- The model's curves, its droop agreement and its retention at 27 C.
-- The sequencer's ports, its figures, and the screen's hold from the model.
-- Each corner's figure for every row of the CI run.
-- The VNEG current of the power bench's pattern.
-- An area from a drawn periphery.
+@@SCREEN_HOLD@@

@@ -299,3 +299,66 @@ Write wordline pulled below VLOW by its read wordline
   wordline beside it dips 0.33 V below VLOW at tt, which forward-biases its driver's drain
   (CI run of fac9487). Not fixed: a VSS line between the two wordlines, or a wider gap,
   would cut it. device_voltage stays pending.
+
+Model
+-----
+
+Storage capacitance taken from the schematic
+  The first fit took C_SN from the schematic gain cell. The drawn slice then drooped 24 %
+  less per femtoampere than the model at tt, because the extraction adds 3.3 fF of SN
+  wiring, and at ff the MIM sits at its low corner. The model bench now takes C_SN from an
+  AC run on the extracted slice.
+
+Sense threshold set by the margin at the strobe
+  The first threshold was the SN at which RBL met the reference at the strobe. The latch
+  flips only 20 to 30 mV of margin above that, so the threshold sat about 20 mV low. The
+  bench now takes the threshold where DOUT flips, from a second read pass that brackets it.
+
+Preloaded levels moved in the supply ramp
+  Storage nodes set at time 0 rose about 70 mV in the ramp, and 85 mV beside a written
+  row. The read pass now takes each row's SN at its own read, not the level it was set to.
+
+Droops too coarse from the deck's echo
+  ngspice echoes six digits, so a 1 ms droop of a few millivolts came out 25 % coarse at ff
+  and 27 C. The deck now takes the difference itself and prints it.
+
+Slow clocked holds in Icarus
+  The first model compared the 16 columns of DIN at every clock edge, and a 10 ms clocked
+  hold took 15.7 s. One word compare a cycle brings it to 2.0 s.
+
+A very leaky cell stalled the model
+  A cell whose channel leakage is scaled by 2e8, held against a WBL at its own stored 0,
+  settles within a nanosecond, and the Runge-Kutta step, kept short where the rate changes
+  fast, crept through it: one such hold took 57 s, and the planted logic fault, which holds
+  that WBL for 25,000 cycles, ran over 10 minutes. Where the rate would change by more than
+  a fifth over a step, the model now takes an implicit Euler step. The self-test bench took
+  3.2 s after it, against 16 s.
+
+Self-test sequencer
+-------------------
+
+A weak 0 needs a far larger defect than a weak 1
+  In the model, as in the cell, a stored 0 is the source of its own write transistor, so as
+  SN rises MW turns itself off. A thousandfold channel leakage never lifts a 0 to the
+  sense threshold. The self-test bench gives a weak 0 2e8 times the leakage, where a weak 1
+  fails with 1e3.
+
+Hold slack thin at the fast corner
+  With the flow's hold margin at 0.15 ns the routed sequencer kept 0.097 ns of hold slack
+  at the fast corner under the 5 % derate. A margin of 0.2 ns gives 0.151 ns.
+
+Datasheet runs
+--------------
+
+VREF not settled at the first read
+  VREF charges its 12.85 pF of decoupling through the host's 1 kohm, a 13 ns time constant.
+  A read deck that read 40 ns after the ramp found the reference 44 mV below its settled
+  level. The datasheet's read deck reads 150 ns after the ramp, and the datasheet asks the
+  host to wait 100 ns. The access bench reads 50 ns after the ramp and the power bench
+  30 ns after it, and neither was rerun with a later start (pending).
+
+Strobe timing moves with the time step
+  The datasheet's read deck with steps of at most 0.1 ns put the strobe 70 ps later and the
+  separation of a 1 27 mV higher than with 20 ps steps. The benches take steps of up to
+  0.5 ns, and their access and separation figures were not rerun with shorter steps
+  (pending).

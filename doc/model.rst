@@ -52,8 +52,10 @@ The law fits the channel points within 4.3 % at tt and 3.4 % at ff.
 
 A read returns 1 where V_SN is above sense_threshold_v. SN is brought up to date lazily: a cell
 is integrated from its last update only when a read, a change of its WBL, a change of TM or a
-change of a rail needs it, by fourth-order Runge-Kutta with steps limited to 50 mV of SN and
-a 20 % change of its rate. Cells that share level, age and rails share one integration, and
+change of a rail needs it. Steps move SN by at most 50 mV. Where the rate changes by less
+than a fifth over a step, the step is fourth-order Runge-Kutta. Where it would change more, SN
+sits near a level held against WBL, as a very leaky cell does with WBL at its own stored 0, and
+the step is implicit Euler, which is stable at any length. Cells that share level, age and rails share one integration, and
 an idle cycle with DIN held costs one compare. A retention search of 24 trials over 256 cells
 takes about 2 s, and a 10 ms hold with the clock running about 2 s (0.35 s of it the clock).
 

@@ -45,6 +45,8 @@ module phegainram #(
   // Largest SN move and largest relative change of its rate in one integration step
   localparam real STEP_V = 0.05;
   localparam real STEP_CHANGE = 0.2;
+  // Distance from a held level within which a step may be implicit
+  localparam real SETTLED_V = 1.0e-3;
 
   // CORNER PARAMETERS
   localparam int NAMES = 11;
@@ -110,10 +112,10 @@ module phegainram #(
           - drift(sn_v - 1.0e-3, bitline_v, gate_v, factor)) / 2.0e-3;
   endfunction
 
-  // SN after a hold of duration_ns under fixed rails. Steps are limited by the move of SN.
-  // Where the rate changes little over a step, fourth-order Runge-Kutta. Where it would change
-  // more, SN sits near a level held against WBL (a very leaky cell there needs steps of well
-  // under a nanosecond), so take an implicit Euler step, which is stable at any length.
+  // SN after a hold of duration_ns under fixed rails, by fourth-order Runge-Kutta. Steps are
+  // limited by the move of SN and by the change of its rate. Within a millivolt of a level
+  // held against WBL (the rate over its slope), a very leaky cell would need steps of well
+  // under a nanosecond there, so take an implicit Euler step, stable at any length.
   function automatic real advance(real sn_v, real duration_ns, real bitline_v, real gate_v,
                                   real factor);
     real left_ns, step_ns, rate, slope, next_v, correction, k1, k2, k3, k4;
@@ -124,7 +126,8 @@ module phegainram #(
       step_ns = left_ns;
       if (rate * step_ns > STEP_V) step_ns = STEP_V / rate;
       if (-rate * step_ns > STEP_V) step_ns = -STEP_V / rate;
-      if (-slope * step_ns <= STEP_CHANGE) begin
+      if (-slope * step_ns <= STEP_CHANGE || rate * rate > (SETTLED_V * slope) ** 2) begin
+        if (-slope * step_ns > STEP_CHANGE) step_ns = -STEP_CHANGE / slope;
         k1 = rate;
         k2 = drift(sn_v + 0.5 * step_ns * k1, bitline_v, gate_v, factor);
         k3 = drift(sn_v + 0.5 * step_ns * k2, bitline_v, gate_v, factor);

@@ -116,6 +116,17 @@ foreach case {junction channel} {
     check "model retention 999.5 ms, $case leakage" {!$status
         && ![catch {parse_figures $output retention_ms} values] && [dict get $values retention_ms] == 999.5}
 }
+# A 0 whose rate falls steeply as it rises, from its idle edge 5 ns before the hold
+proc stiff_rise_v {seconds} {
+    set rate [expr {1e-9 / 20e-15 * pow(10, -0.2 / 0.2) * log(10) / 0.2}]
+    return [expr {0.2 * log10(1 + $seconds * $rate)}]
+}
+lassign [model_run hold [file join $cases model_stiff.parameters] \
+    {+vdd=1.8 +vddh=3.3 +vneg=-0.2 +bitline_high=1 +test_mode=0}] status output
+set expected [expr {([stiff_rise_v 1.000005e-3] - [stiff_rise_v 5e-9]) * 1e3}]
+check "a 0 against WBL at VDD rises as its law, within 0.5 %" {!$status
+    && ![catch {parse_figures $output zero_change_mv} values]
+    && [near [dict get $values zero_change_mv] $expected 0.005]}
 lassign [model_run model_weak [file join $cases model_channel.parameters] {}] status output
 check "weak cell, unknowns and WBL dependence" {!$status && [regexp -line {^weak_errors = 0$} $output]}
 foreach case {garbled missing} {

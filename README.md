@@ -108,125 +108,11 @@ VDD. The Power-up notes give the reason and what the other orders do.
 
 ## Self-test sequencer
 
-rtl/selftest_sequencer.sv runs the retention test on the macro's pins from the macro's own
-100 MHz clock. It writes a word to every row, holds with the complement of that word on DIN,
-reads every row back and compares, then writes the complement and holds with the word
-(Design review, R2). Every output is a register.
-
-| Port | Direction | Bits | Function |
-|---|---|---|---|
-| clock | in | 1 | 100 MHz, the macro's CLK |
-| reset | in | 1 | asynchronous, active high, released in step with clock |
-| start | in | 1 | starts a run at a rising edge while busy is low |
-| test_mode | in | 1 | TM high through the run, taken at start |
-| pattern | in | 16 | word of the first pass, taken at start |
-| hold_cycles | in | 24 | idle cycles between the last write and the first read of each pass, taken at start |
-| busy | out | 1 | high from the start edge to the end of the run |
-| done | out | 1 | high from the end of a run to the next start |
-| fail_count | out | 6 | reads that differed from the written word, 0 to 32 |
-| first_fail_valid | out | 1 | a read has failed, and the three fields below name the first |
-| first_fail_address | out | 4 | row of the first failing read |
-| first_fail_pass | out | 1 | 0 with the pattern stored, 1 with its complement |
-| first_fail_columns | out | 16 | DOUT against the expected word, one bit a failing column |
-| ADDR, RE, WE, DIN, TM | out | 4, 1, 1, 16, 1 | the macro's pins |
-| DOUT | in | 16 | the macro's data, taken at the edge after each read's edge |
-
-The results hold until the next start. An unknown DOUT counts as a failure in simulation.
-
-| Register | Bits | Function |
-|---|---|---|
-| step | 3 | IDLE, ENTER, WRITE, HOLD, READ, LEAVE (one-hot after synthesis, 6 flops) |
-| word, hold | 16, 24 | pattern and hold_cycles taken at start |
-| count | 24 | cycles left in ENTER, HOLD and LEAVE |
-| pass | 1 | 0 while the pattern is written, held and read, 1 for its complement |
-| read_sampled, read_row, read_pass | 1, 4, 1 | the read that the macro took at the last edge, compared at this one |
-| busy, done, fail_count, first_fail_* | 1, 1, 6, 22 | the outputs of the same names |
-| ADDR, RE, WE, DIN, TM | 23 | the macro's pins |
-
-Reset clears every register, so the macro's pins are idle with TM low and every output is 0.
-The flow times reset's release as an input 2 ns after the clock edge (recovery and removal).
-
-A run from the start edge, cycle by cycle:
-
-| Step | Cycles | Macro pins |
-|---|---|---|
-| ENTER | 2 | idle, TM set to test_mode at the start edge |
-| WRITE | 16 | WE, ADDR 0 to 15, DIN the pass's word |
-| HOLD | hold_cycles, at least 1 | idle, DIN the complement, loaded at the first idle edge |
-| READ | 16 | RE, ADDR 0 to 15, DIN still the complement |
-| WRITE, HOLD, READ | as above | the second pass, with the complement written and the word held |
-| LEAVE | 3 | idle, TM low from the first edge, done at the third |
-
-- done rises 2 x hold_cycles + 69 cycles after the start edge.
-- TM changes only after an idle edge, and stays steady through two idle edges before the first
-  write and after it falls.
-- Each row is read hold_cycles + 16 cycles after its write. Its write bitline carries the
-  complement for hold_cycles + r of them, r being the row.
-
-| hold_cycles | Hold at 100 MHz | Write to read of each row |
-|---|---|---|
-| 0 or 1 | 10 ns | 170 ns |
-| 100,000 | 1 ms | 1.0002 ms |
-| 6,400,000 | 64 ms | 64.0002 ms |
-| 16,777,215, the largest | 167.77 ms | 167.77 ms |
-
-### Bench and flow
-
-`make selftest` (scripts/selftest.tcl, command bench selftest) runs the reset test and then the
-self-checking bench in Icarus. The bench runs six sequencers at once, each on a macro made of
-two models (columns 0 to 7 from one and 8 to 15 from the other, so that a macro can hold two
-weak cells). The models read tests/cases/selftest_ff_70c.parameters, the model bench's figures
-at ff and 70 C. A pin monitor checks what the macro takes at each edge: no unknown pin, TM
-changes only with two idle edges on each side, the complement on DIN at every hold edge, the
-programmed hold, and every row written and read twice. A case ends at its first pin error.
-A weak 1 has 1e3 times the channel leakage, a weak 0 2e8 times, since a 0 that rises turns its
-own write transistor off.
-
-| Run | Weak cells (row, column, stored value) | TM | hold_cycles | Report |
-|---|---|---|---|---|
-| clean | none | high | 2,000 | no failure |
-| weak_one | 5, 3, 1 | high | 2,000 | 1 failure, row 5, second pass, column 3 |
-| weak_zero | 13, 12, 0 | high | 25,000 | 1 failure, row 13, first pass, column 12 |
-| two_weak | 11, 0, 1 and 6, 8, 1 | high | 2,000 | 2 failures, row 6 first, column 8 |
-| two_weak_passes | 14, 3, 0 and 1, 12, 1 | high | 25,000 | 2 failures, row 14 first (first pass), column 3 |
-| normal_mode | 14, 0, 1 | low | 20,000 | 1 failure, row 14, first pass, column 0 |
-
-`make selftest_flow` (scripts/selftest_flow.tcl, command bench selftest_flow) takes the
-sequencer through the stock OpenROAD flow on sky130hd at 100 MHz, in build/selftest_flow or
-the sign-off run's folder. It repairs at the slow and fast corners, then times the routed
-design with its extracted parasitics at each corner alone, with a 5% derate (early 0.95, late
-1.05) and the constraints of flow/selftest_sequencer.sdc. Violations add the detailed router's
-last DRC report, a DRC check of the final layout with its fill, check_antennas' net count and
-the signal nets without wire. The kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-libraries lie outside the macro's 1.71 to 1.89 V and 0 to 70 C on both sides.
-
-These figures come from `signoff sim signoff/phegainram.toml selftest` and
-`signoff sim signoff/phegainram.toml selftest_flow` on branch selftest (2026-12-23), with the
-model of that day copied in.
-
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| selftest_bench | 0 failures | 0 in all six runs | selftest, Icarus, model at ff and 70 C |
-| selftest_reset | 0 outputs | 0 | selftest, Icarus, RTL |
-| selftest_setup_slack | at least 0 ns | 1.262 ns, slow corner | selftest_flow, routed and extracted |
-| selftest_hold_slack | at least 0 ns | 0.151 ns, fast corner | selftest_flow, routed and extracted |
-| selftest_route | 0 violations | 0 | selftest_flow |
-
-| Flow figure | Value |
-|---|---|
-| cells, fill and taps left out | 924, of which 130 registers and 155 repair buffers |
-| cell area, core use | 8,971 um2, 54% |
-| die | 132.9 um by 132.9 um |
-| slack at the slow corner, setup and hold | 1.262 ns, 0.816 ns |
-| slack at the fast corner, setup and hold | 3.790 ns, 0.151 ns |
-| DRC after routing, DRC of the final layout, antenna nets, unrouted nets | 0, 0, 0, 0 |
-| wall time of the flow | 197 s on 2 cores, 3.4 minutes for the whole selftest_flow bench |
-| wall time of the selftest bench | 16 s for the reset test and the six runs |
-
-The planted fault, tests/faults/selftest_hold_word.patch, leaves the written word on DIN
-through the hold. The selftest bench counts 6 failures with it, one pin error in each run. With
-the monitor's DIN checks taken out and the two runs with a weak 0 left out (a scratch run, not
-kept), the weak 1s of weak_one, two_weak and normal_mode went unreported: 13 wrong reports.
+rtl/selftest_sequencer.sv runs the retention test on the macro's pins from its own 100 MHz
+clock: it writes a word to every row, holds with its complement on DIN, reads every row back,
+and repeats with the inverted word, then reports a fail count and the first failing address.
+The Datasheet gives its ports, registers, hold range, benches and flow, and the tester's
+weak-cell screen.
 
 ## Use
 
@@ -248,11 +134,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 specification's ranges, and `make mismatch_hold` the slice's read after the hold with 10
 mismatch samples at sf. Corner crossings and the hold with mismatch records their last runs, failures included.
 
-Outside CI, `make plots` runs the datasheet's read on the slice at tt and the gain cell's
-hold at each corner (signoff/datasheet/plots.toml), and draws doc/read.png, doc/hold_one.png
-and doc/hold_zero.png with scripts/plot.tcl. `make plots MODEL_DATA=folder` adds the model's
-hold curves, sn_one_CORNER.dat and sn_zero_CORNER.dat in that folder, dashed. The
-Datasheet names each plot's run.
+Outside CI, `make plots` runs the datasheet's read on the slice at tt
+(signoff/datasheet/plots.toml) and the model bench at each corner at 70 C and VNEG -0.2 V, and
+draws doc/read.png, doc/hold_one.png and doc/hold_zero.png with scripts/plot.tcl: the model's
+hold curves dashed beside the drawn slice's. The Datasheet names each plot's run.
 
 ## Tools
 
