@@ -330,9 +330,13 @@ A very leaky cell stalled the model
   A cell whose channel leakage is scaled by 2e8, held against a WBL at its own stored 0,
   settles within a nanosecond, and the Runge-Kutta step, kept short where the rate changes
   fast, crept through it: one such hold took 57 s, and the planted logic fault, which holds
-  that WBL for 25,000 cycles, ran over 10 minutes. Where the rate would change by more than
-  a fifth over a step, the model now takes an implicit Euler step. The self-test bench took
-  3.2 s after it, against 16 s.
+  that WBL for 25,000 cycles, ran over 10 minutes. A first repair took an implicit Euler
+  step wherever the rate would change by more than a fifth over a step. That also took the
+  rise of every stored 0 against WBL at VDD, which slows as it rises, and the model bench
+  of commit 87e2f3b gave a 0 rising 22.2 mV at tt and 70 C where the transistors rose
+  26.6 mV (0.4 % apart before). The implicit step is now taken only within a millivolt of
+  a held level, and a known-answer test holds the rise of a 0 to its closed form within
+  0.5 %. The self-test bench takes 2.5 s, against 16 s before.
 
 Self-test sequencer
 -------------------

@@ -14,10 +14,13 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
   }
 
   # WALL TIMES
-  # A run's folder holds its deck, written at the start, and its log, written to the end
+  # A run's folder holds its deck (a command bench's command line), written at the start, and
+  # its log, written to the end
   set times {}
-  foreach deck [glob -nocomplain build/signoff/$name/spec/*/*/run.sp build/signoff/$name/spec/*/*/*/run.sp] {
-    set log [file join [file dirname $deck] run.log]
+  set runs {}
+  foreach deck [glob -nocomplain build/signoff/$name/spec/*/*/run.sp build/signoff/$name/spec/*/*/*/run.sp \
+                  build/signoff/$name/spec/*/*/command.log.cmd] {
+    set log [file join [file dirname $deck] [expr {[file extension $deck] eq ".cmd" ? "command.log" : "run.log"}]]
     if {![file exists $log]} continue
     set bench [lindex [file split [string range $deck [string length build/signoff/$name/spec/] end]] 0]
     dict incr times $bench [expr {[file mtime $log] - [file mtime $deck]}]
