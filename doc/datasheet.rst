@@ -111,8 +111,8 @@ Timing
      - 10 ns
      - every bench
    * - Read access, CLK rising to DOUT at half VDD
-     - at most 5 ns. 2.20 to 3.68 ns over the corners, 2.81 ns at tt
-     - access bench, CI run of fac9487
+     - at most 5 ns. 2.20 to 3.68 ns over the corners at 0 C and 70 C, 2.81 ns at tt
+     - access bench, CI run of 87e2f3b
    * - ADDR, RE, WE, DIN and TM before the rising edge
      - 5 ns in every bench, not characterised as a least value
      - bench vectors
@@ -125,13 +125,29 @@ Timing
    * - DOUT hold
      - until the next read's access time
      - function bench
-   * - TM before the next access
+   * - TM before the next access, and after it
      - two idle cycles
      - function and testmode benches
+   * - First read after power-up
+     - 100 ns after VDD is up, for VREF to settle
+     - datasheet read deck
 
 An idle cycle has the clock running with RE and WE low. The benches hold every input for
 half a cycle on each side of the edge, except DIN in a read cycle, which changes at the
 edge and is ignored.
+
+======  ========  ========
+Corner  0 C (ns)  70 C (ns)
+======  ========  ========
+tt      2.772     2.837
+ss      3.681     3.671
+ff      2.204     2.296
+fs      3.065     3.119
+sf      2.573     2.628
+======  ========  ========
+
+Read access of the slowest DOUT bit, access bench, CI run of 87e2f3b, extracted slice in the
+schematic periphery.
 
 Power-up
 ~~~~~~~~
@@ -150,9 +166,10 @@ VLOW floated and rose to +0.77 V through the deep n-well under its p-wells (Powe
 
 VREF settles on its 12.85 pF of decoupling through the host's source impedance. With the
 benches' 1 kohm the time constant is about 13 ns, and VREF is within 1 mV of its value
-about 100 ns after the ramp ends. A first version of the read deck below read 40 ns after
-the ramp, and found the reference 44 mV below its settled value before the read, so the
-deck now reads 150 ns after the ramp. The host must wait for VREF before the first read.
+about 100 ns after the ramp ends. A read 40 ns after the ramp found the reference 44 mV
+below its settled value, so the host must wait for VREF before the first read. The access
+and power benches read earlier than that, and have not been rerun with a later start
+(pending).
 
 Test mode
 ~~~~~~~~~
@@ -165,59 +182,51 @@ cover the break-before-make switch of vlow_switch. Writes and reads work in test
 Supply currents and power
 -------------------------
 
-All figures are at tt, from the CI run of fac9487, extracted slice inside the schematic
-periphery.
+From the CI run of 87e2f3b, extracted slice inside the schematic periphery. Power is taken
+at the ideal sources, so it includes the host model's package and grid. The pin drivers
+have a supply of their own and are not counted.
 
-.. list-table::
-   :header-rows: 1
+=====================================================  ===========  =====
+Figure at tt, alternate checkerboard write and read     Value        Bench
+=====================================================  ===========  =====
+Power from VDD and VDDH                                 0.930 mW     power
+Power from VDD                                          0.817 mW     power
+Power from VDDH                                         0.114 mW     power
+VDD current (0.817 mW at 1.8 V)                         454 uA       power
+VDDH current (0.114 mW at 3.3 V)                        34.5 uA      power
+VNEG current, out of the pin                            26.7 uA      power
+Energy a cycle                                          9.3 pJ       power
+Static power, clock stopped, VDD and VDDH               0.86 uW      power
+=====================================================  ===========  =====
 
-   * - Figure
-     - Value
-     - Bench
-   * - Power, alternate checkerboard write and read at 100 MHz
-     - 0.930 mW (VDD 0.817 mW, VDDH 0.114 mW)
-     - power
-   * - VDD current, same pattern
-     - 454 uA
-     - power (0.817 mW at 1.8 V)
-   * - VDDH current, same pattern
-     - 34.5 uA
-     - power (0.114 mW at 3.3 V)
-   * - Energy a cycle, same pattern
-     - 9.3 pJ
-     - power (0.930 mW over 100 MHz)
-   * - Static, clock stopped, VDD and VDDH
-     - 0.9 uW
-     - power
-   * - VNEG current in normal mode, writes and reads
-     - 34.4 uA out of the VNEG pin
-     - function
-   * - VDDH current in normal mode, writes and reads
-     - 45.4 uA
-     - function
-   * - Charge of a test-mode entry, VNEG and VDDH
-     - 0.62 pC, 0.66 pC
-     - function
-   * - Charge of a test-mode exit, VNEG and VDDH
-     - 0.55 pC, 0.39 pC
-     - function
+The function bench gives the supply currents of its own pattern (writes and reads of lone
+bits in normal mode) and the charge of a test-mode entry and exit, integrated over the two
+idle cycles after the TM change, at each corner:
+
+======  ===============  ===============  =============  =============  ============  ============
+Corner  VNEG, normal     VDDH, normal     Entry, VNEG    Entry, VDDH    Exit, VNEG    Exit, VDDH
+        (uA, out)        (uA)             (pC)           (pC)           (pC)          (pC)
+======  ===============  ===============  =============  =============  ============  ============
+tt      34.4             45.4             0.62           0.66           0.55          0.39
+ss      32.7             44.2             0.65           0.71           0.51          0.36
+ff      38.2             48.8             0.78           0.68           0.82          0.47
+fs      36.7             49.3             0.66           0.75           0.57          0.41
+sf      35.7             45.6             0.77           0.65           0.78          0.45
+======  ===============  ===============  =============  =============  ============  ============
 
 - The VNEG source must sink current. Every write returns the falling wordline's charge
   into VNEG, so its average flows out of the pin.
-- Power is taken at the ideal sources, so it includes the package and grid of the host
-  model. The pin drivers have a supply of their own and are not counted.
-- The power bench prints the VNEG current of its own pattern, but the record of the CI run
-  does not give it. The function bench's figure above comes from another pattern.
+- A write's VNEG bump is 18.3 to 25.0 mV over the corners (21.1 mV at tt), over the tenth
+  of the hold bias that its decoupling was sized for (pending).
 - The well junctions are capacitors in the netlists, so no figure holds their leakage
   (Design failures).
-- A test-mode charge is integrated over the two idle cycles after the TM change.
 
 Area
 ----
 
 The drawn column slice is 9.0 um by 112.6 um (1,014 um2), DRC clean and LVS matched.
-Sixteen slices abut side by side in 144.0 um by 112.6 um (16,219 um2). The periphery is
-not drawn, and we estimate it from its device count.
+Sixteen slices side by side take 144.0 um by 112.6 um (16,219 um2). The periphery is not
+drawn, and we estimate it from its device count.
 
 - Thin-oxide devices at the drawn slice's own density. The slice's periphery holds 17
   transistors in 9.0 um by 39.4 um (rows from the sense pair to the clamps), 20.9 um2
@@ -260,131 +269,107 @@ not drawn, and we estimate it from its device count.
 
 The MIMs can sit above the periphery only where metal 3 and metal 4 are free there, and
 the drawn slice's periphery routes on metal 3. They cannot sit above the array, whose
-cells hold their own MIMs. The deep n-wells of two abutted slices lie 3.4 um apart,
-under the 6.3 um that the kit asks, so the macro needs one deep n-well under all sixteen
-write p-well strips. The estimate takes the slices at their drawn width.
+cells hold their own MIMs. The deep n-wells of two abutted slices lie 3.4 um apart, under
+the 6.3 um that the kit asks, so the macro needs one deep n-well under all sixteen write
+p-well strips (pending). The estimate takes the slices at their drawn width. The
+self-test sequencer, routed on its own, is 132.9 um square (8,971 um2 of cells).
 
 Results against the specification
 ---------------------------------
 
-Every figure below is from the CI run of fac9487 (2026-12-23). Every macro and slice bench
-simulates the extracted column slice (capacitance only) inside the schematic periphery,
-and signoff labels such a row schematic because the periphery has no layout. The record
-of that run gives the least and greatest figure over the corners and the worst corner,
-not each corner's figure. Each corner's figure stands in spec/values.csv of a CI run,
-which the repository does not keep.
+Every figure of the transistors below is from the CI run of 87e2f3b (2026-12-23,
+``.ci/run`` on a clean clone). Every macro and slice bench simulates the extracted column
+slice (capacitance only) inside the schematic periphery, and signoff labels such a row
+schematic because the periphery has no layout. Rows that name their own temperature or
+VNEG run at it at every corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 30 12 14 16
+=====================  ==============  ==========  ==========  ==========  ==========  ==========  ================
+Row                    Limit           tt          ss          ff          fs          sf          View
+=====================  ==============  ==========  ==========  ==========  ==========  ==========  ================
+function               0 errors        0           0           0           0           0           extracted slice
+device_voltage (V)     at least 0      -0.333      -0.473      -0.408      -0.334      -0.428      extracted slice
+read_access (ns)       at most 5       2.837       3.681       2.296       3.119       2.628       extracted slice
+read_separation (mV)   at least 100    210.9       213.7       203.1       213.4       207.2       extracted slice
+retention              0 errors        0           0           0           0           0           extracted slice
+=====================  ==============  ==========  ==========  ==========  ==========  ==========  ================
 
-   * - Row
-     - Limit
-     - Figure
-     - Corners
-     - Bench
-     - View
-   * - function_typical
-     - 0 errors
-     - 0
-     - tt
-     - function_long
-     - extracted slice
-   * - function
-     - 0 errors
-     - 0 at each corner
-     - all five
-     - function
-     - extracted slice
-   * - device_voltage
-     - at least 0 V
-     - -0.473 V at ss, -0.333 V at tt, -0.333 to -0.473 V over the corners. Not met
-     - all five
-     - function
-     - extracted slice
-   * - read_access
-     - at most 5 ns
-     - 2.20 to 3.68 ns, worst ss at 0 C
-     - all five, 0 C and 70 C
-     - access
-     - extracted slice
-   * - read_access_stretch
-     - at most 3 ns
-     - 2.81 ns
-     - tt
-     - access
-     - extracted slice
-   * - read_separation
-     - at least 100 mV
-     - 203 to 214 mV, worst ff. At tt a 1 separates by 532 mV and a 0 by 211 mV, at sf by
-       436 and 207 mV
-     - all five, 70 C, VNEG -0.2 V
-     - retention
-     - extracted slice
-   * - sense_offset
-     - within 30 mV at 3 sigma
-     - -26.6 to +24.8 mV (mean -0.9 mV, sigma 8.6 mV, 30 samples)
-     - tt
-     - offset
-     - schematic, drawn wires
-   * - retention
-     - 0 errors
-     - 0 at each corner
-     - all five, 70 C, VNEG -0.2 V
-     - retention
-     - extracted slice
-   * - test_mode_droop
-     - at least 10
-     - 29.1 (23.8 against 0.82 mV/ms)
-     - tt, 27 C
-     - testmode
-     - extracted slice
-   * - power
-     - at most 1.5 mW
-     - 0.930 mW
-     - tt
-     - power
-     - extracted slice
-   * - model_droop
-     - within 25 %
-     - from the model bench, to be filled in
-     - ff, 70 C
-     - model
-     - model
-   * - retention_64ms (stretch)
-     - at least 64 ms
-     - from the model bench, to be filled in
-     - tt, 27 C
-     - model
-     - model
-   * - selftest_bench, selftest_reset
-     - 0 failures, 0 unknown outputs
-     - from the self-test bench, to be filled in
-     - none
-     - selftest
-     - RTL
-   * - selftest_setup_slack, selftest_hold_slack, selftest_route
-     - at least 0 ns, 0 violations
-     - from the self-test flow, to be filled in
-     - slow and fast
-     - selftest_flow
-     - routed sequencer
-   * - column_slice: read_separation
-     - at least 100 mV
-     - 203 to 214 mV, as read_separation. signoff cannot judge it yet (pending, tool)
-     - all five, 70 C, VNEG -0.2 V
-     - retention
-     - extracted slice
+- read_access is the slower of 0 C and 70 C at each corner.
+- read_separation and retention run at 70 C and VNEG -0.2 V. The separation is the smaller
+  of a 1's and a 0's, and the 0's is the smaller at every corner. A 1 separates by 531.9,
+  567.3, 447.7, 608.0 and 436.2 mV (tt, ss, ff, fs, sf).
+- device_voltage is not met at any corner (pending, Device voltage attempts).
 
-Every row not met or not yet run stands in the pending list with its reason.
-device_voltage misses at coupled nodes of the periphery and inside the kit's flip-flop
-(Device voltage attempts), and signoff cannot judge the slice's row while its bench holds
-the schematic periphery.
+=========================  ===============  ===========================  ==============  ==================
+Row                        Limit            Figure                       Where           View
+=========================  ===============  ===========================  ==============  ==================
+function_typical           0 errors         0                            tt              extracted slice
+read_access_stretch        at most 3 ns     2.809 ns                     tt              extracted slice
+sense_offset               within 30 mV     -26.6 to +24.8 mV, 3 sigma   tt, 30 samples  schematic columns,
+                                                                                         drawn wires
+test_mode_droop            at least 10      29.1                         tt, 27 C        extracted slice
+power                      at most 1.5 mW   0.930 mW                     tt              extracted slice
+model_droop                within 25 %      0.168 %                      ff, 70 C        model against the
+                                                                                         extracted slice
+retention_64ms (stretch)   at least 64 ms   1186.5 ms                    tt, 27 C        model
+selftest_bench             0 failures       0                            one run         RTL and model
+selftest_reset             0 outputs        0                            one run         RTL
+selftest_setup_slack       at least 0 ns    1.262 ns                     slow corner     routed sequencer
+selftest_hold_slack        at least 0 ns    0.151 ns                     fast corner     routed sequencer
+selftest_route             0 violations     0                            one run         routed sequencer
+=========================  ===============  ===========================  ==============  ==================
+
+The column slice's own row, read_separation on the slice bench, gives the same 203.1 to
+213.7 mV, and signoff cannot judge it while the bench holds the schematic periphery
+(pending, tool). The planted faults were caught in the same run: the VLOW switch interlock
+(13 errors in function_typical), the gain cell's mistyped junction area (model_droop
+65.4 %), the sequencer's hold word (6 failures) and the slice without its deep n-well (LVS).
 
 The hold behind read_separation and retention stores a 1 and then a 0 in row 5 of the
-slice, with WBL held opposite, for 1 ms at 70 C each, with 20 reads spread across it. In
-that run SN of a 1 drooped by 15.4 mV at tt and 152 mV at sf, and SN of a 0 rose by
-20.0 mV at tt and 88 mV at sf.
+slice, with WBL held opposite, for 1 ms at 70 C each, with 20 reads spread across it. SN
+of a 1 drooped by 15.4, 4.2, 60.2, 2.1 and 151.7 mV, and SN of a 0 rose by 20.0, 5.4, 56.3,
+1.9 and 87.9 mV (tt, ss, ff, fs, sf).
+
+Model
+-----
+
+model/phegainram.sv is a timed real-number SystemVerilog model of the macro, with its pins,
+for the chip's simulations (Timed real-number model). Each cell keeps SN as a real, which
+leaks between accesses by MW's weak-inversion current between SN and WBL and SN's junction
+leakage into the p-well, and a read returns SN against the corner's sense threshold on DOUT
+after the corner's access time. The model bench fits its parameters at each corner from DC
+operating points of the gain cell and reads on the slice, and judges it against 1 ms holds
+on the drawn slice that take no part in the fit.
+
+From ``signoff sim signoff/phegainram.toml model --corner tt,ff`` on be72dc7, which runs each
+corner at the model rows' conditions. The rows' own figures, droop_error_pct 0.168 % at ff
+and 70 C and retention_ms 1186.5 ms at tt and 27 C, are the same in the CI run of 87e2f3b.
+
+=============================================  =============  =============  =============
+Figure                                         tt, 27 C       tt, 70 C       ff, 70 C
+=============================================  =============  =============  =============
+C_SN (fF)                                      23.74          23.75          20.50
+written 1, written 0 (V)                       1.757, -0.032  1.753, -0.033  1.840, -0.037
+sense threshold (V)                            0.982          0.971          0.989
+access time (ns)                               2.79           2.82           2.30
+I_0 (fA)                                       397            4234           12344
+S (mV a decade)                                136.7          156.6          157.0
+body coefficient, V_A (V)                      0.403, 0.394   0.398, 0.471   0.380, 0.427
+I_J (fA)                                       0.068          16.3           16.3
+droop of a 1 in 1 ms, transistors, model (mV)  0.812, 0.810   14.45, 14.50   56.12, 56.02
+error of the 1's droop                         0.22 %         0.35 %         0.17 %
+rise of a 0 in 1 ms, transistors, model (mV)   2.37, 2.33     26.59, 26.48   71.54, 71.38
+error of the 0's rise                          1.5 %          0.44 %         0.23 %
+test-mode droop of a 1, transistors, model     23.46, 23.37   249.1, 248.2   839.9, 841.7
+(mV)
+retention, model (ms)                          1186.5         65.5           18.5
+=============================================  =============  =============  =============
+
+VNEG is -0.2 V in every column. The retention is the longest hold after which every cell
+reads right, with every row written, WBL opposite, both data values, found to 0.5 ms. At ff
+and 27 C with its own VNEG of -0.4 V the model holds for 28,342 ms. The model leaves out the
+coupling of neighbouring storage nodes, which matters only where WBL sits at a cell's own
+value, and uses the same law at any VNEG, which is checked against the transistors only at
+-0.2 V.
 
 Waveforms
 ---------
@@ -411,47 +396,43 @@ Errors                        0            0
 ============================  ===========  ==========
 
 The figures and the plot come from ``signoff sim signoff/datasheet/plots.toml read
---corner tt`` (``make plots``) on the datasheet branch, 2026-12-23, which took 90 s alone
-and 113 s beside one other run. Both reads have no hold before them, unlike the retention
-row.
+--corner tt`` (``make plots``) on be72dc7.
 
-The deck takes steps of at most 20 ps. With steps of up to 0.1 ns the strobe came 70 ps
-later and the separation of a 1 was 27 mV larger. The benches take steps of up to 0.5 ns,
-so their strobe timing may carry an error of this order.
+Both reads have no hold before them, unlike the retention row. The deck takes steps of at
+most 20 ps. With steps of up to 0.1 ns the strobe came 70 ps later and the separation of a
+1 was 27 mV larger. The benches take steps of up to 0.5 ns, so their strobe timing may
+carry an error of this order (pending).
 
 Storage node in the hold
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: hold_one.png
-   :alt: SN of a stored 1 over the 1 ms hold at 70 C and VNEG -0.2 V, five corners
+   :alt: SN of a stored 1 over the 1 ms hold at 70 C and VNEG -0.2 V, five corners, transistors and model
 
 .. image:: hold_zero.png
-   :alt: SN of a stored 0 over the 1 ms hold at 70 C and VNEG -0.2 V, five corners
+   :alt: SN of a stored 0 over the 1 ms hold at 70 C and VNEG -0.2 V, five corners, transistors and model
 
-The hold deck (bench/datasheet/hold.sp) writes a 1 and a 0 into two schematic gain cells
-with one WWL pulse, turns each write bitline over at 30 ns, and holds 1 ms with WWL and
-the p-well at VNEG and the read port idle at VDD. The curves start at 100 ns, where the
-droop is measured. gmin is 1e-16 S, and every droop current stands at least 280 times
-above gmin's.
+The curves are the model bench's own holds at each corner at 70 C and VNEG -0.2 V: a 1 with
+WBL at 0 V and a 0 with WBL at VDD on the drawn slice (solid), each written through a
+0.3 ns WWL pulse and held with the gate at VNEG, and the model from the same starting level
+(dashed).
 
-======  ===============  ================  ===============  ===============
-Corner  SN(1) start (V)  SN(1) droop (mV)  SN(0) start (V)  SN(0) rise (mV)
-======  ===============  ================  ===============  ===============
-tt      1.770            16.9              -0.044           29.0
-ss      1.687            4.6               -0.036           7.3
-ff      1.850            67.3              -0.050           77.3
-fs      1.678            2.3               -0.046           3.2
-sf      1.862            166.8             -0.041           107.7
-======  ===============  ================  ===============  ===============
+======  =======================  =======================  ==========
+Corner  Droop of a 1, slice,     Rise of a 0, slice,      Retention,
+        model (mV)               model (mV)               model (ms)
+======  =======================  =======================  ==========
+tt      14.45, 14.50             26.59, 26.48             65.5
+ss      4.03, 4.16               6.74, 6.91               175.5
+ff      56.12, 56.02             71.54, 71.38             18.5
+fs      1.98, 2.04               2.92, 3.02               327.5
+sf      143.5, 142.9             101.9, 102.1             8.0
+======  =======================  =======================  ==========
 
-The figures and the plots come from ``signoff sim signoff/datasheet/plots.toml hold
---corner tt,ss,ff,fs,sf --at temp=70 --at vneg=-0.2`` (``make plots``) on the datasheet
-branch, 2026-12-23, under a second a corner. Each corner keeps its own VDD, VDDH and
-passives. The cell here is alone, with no reads in
-the hold and no neighbours, so its droop differs from the slice's in the retention row.
-
-The model's curves for the same holds will be drawn dashed beside these, from the model
-bench's output (``make plots MODEL_DATA=folder``).
+The figures and the plots come from ``signoff sim signoff/phegainram.toml model --corner
+tt,ss,ff,fs,sf --at temp=70 --at vneg=-0.2`` (``make plots``) on be72dc7. Each corner keeps
+its own VDD, VDDH and passives. The model's retention here is at 70 C, where every corner
+holds for at least 8 ms against the specified 1 ms. The slice in these holds has no reads
+and its other rows idle, so its droop differs from that of the retention row.
 
 Layout
 ~~~~~~
@@ -618,10 +599,29 @@ report, a DRC check of the final layout with its fill, check_antennas' net count
 signal nets without wire. The kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries lie outside the macro's 1.71 to 1.89 V and 0 to 70 C on both sides.
 
-@@SELFTEST_TABLE@@
+From the CI run of 87e2f3b (``signoff run``, benches selftest and selftest_flow):
+
+===============================================  ==================================================
+Figure                                           Value
+===============================================  ==================================================
+failures, six runs                               0
+unknown outputs after reset                      0
+setup slack, slow corner                         1.262 ns
+hold slack, fast corner                          0.151 ns
+routing, DRC and antenna violations              0
+wall time, selftest and selftest_flow            2 s and 178 s (the flow on 2 cores)
+===============================================  ==================================================
+
+From ``signoff sim signoff/phegainram.toml selftest_flow`` on 2026-12-23 before the merge:
+924 cells with fill and taps left out, of which 130 registers and 155 repair buffers,
+8,971 um2 of cells at 54 % use, a die 132.9 um square, and slacks of 0.816 ns (hold, slow)
+and 3.790 ns (setup, fast).
 
 The planted fault tests/faults/selftest_hold_word.patch leaves the written word on DIN
-through the hold. @@SELFTEST_FAULT@@
+through the hold. The CI run of 87e2f3b counted 6 failures with it, one pin error in each run
+of the bench. In a scratch run with the monitor's DIN checks taken out and the two runs with a
+weak 0 left out, the weak 1s of weak_one, two_weak and normal_mode went unreported by the
+sequencer (13 wrong reports), so the model alone catches it too.
 
 Weak-cell screen
 ----------------
@@ -653,4 +653,35 @@ write bitline, as in the retention row.
 The hold
 ~~~~~~~~
 
-@@SCREEN_HOLD@@
+The sequencer counts the hold in clock cycles, 100,000 a millisecond. We take the screen's
+hold from the transistors' droop of a stored 1 against WBL at 0 V on the drawn slice at tt
+(model bench, ``signoff sim signoff/phegainram.toml model --corner tt`` on be72dc7):
+
+- in the specified hold, normal mode at 70 C and VNEG -0.2 V, 14.45 mV in 1 ms;
+- in test mode at 27 C, 23.46 mV in 1 ms.
+
+A stored 1 is MW's drain, with WBL at 0 V as its source, so its rate moves with SN only
+through the drain term, which is the same in both holds. A defect that multiplies MW's
+channel leakage therefore moves a 1 1.62 times as fast in the test-mode hold at 27 C as in
+the specified hold at 70 C. A cell that loses a 1 within the specified 1 ms (SN from 1.753 V
+to the 0.971 V threshold) loses it within 0.62 ms of test mode at 27 C.
+
+We set hold_cycles to 100,000 (1 ms). It fails every such cell, and also cells down to
+1.6 times less leaky, a guard band for the corners. A typical cell droops 23 mV in it and
+stays 0.75 V above the threshold.
+
+- The ratio is worked at tt only, and for a stored 1. A stored 0 turns its own write
+  transistor off as it rises, so a weak 0 needs a far larger defect to fail either hold
+  (Self-test sequencer, bench).
+- It assumes that the defect multiplies the channel leakage alike at 27 C and 70 C. A
+  defect in the junction does not scale so, and the screen does not bound it.
+- The model's retention in normal mode at tt and 27 C is 1186.5 ms, so without test mode a
+  weak cell would need a hold far longer than a tester affords at room temperature.
+
+Not covered
+-----------
+
+- Setup and hold times of the input registers, which no bench searches.
+- An area from a drawn periphery, and one deep n-well under the sixteen columns.
+- device_voltage, not met at any corner, and the other items of the pending list, which
+  CI prints.

@@ -103,13 +103,14 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - The thick-oxide subthreshold slope is 142 to 162 mV per decade
      - moderate
      - Budgets restated; body on VNEG
-     - retention at sf; gain_cell characterisation (MW leakage at 0, -0.2, -0.4 V)
+     - retention at sf; gain_cell characterisation (MW leakage at 0, -0.2, -0.4 V); the
+       model bench's leakage fit at each corner
    * - 13
      - Model agreement at VNEG -0.4 V resolves nothing
      - At ff the droop is 9 to 13 mV, so 25 % is 2 to 3 mV
      - moderate
      - The model row runs at VNEG -0.2 V
-     - model_droop row (model not built yet)
+     - model_droop row, model bench at ff, 70 C, VNEG -0.2 V (0.168 %, CI run of 87e2f3b)
    * - 14
      - CI time over 30 minutes
      - Read access at two temperatures on the function bench makes 19 long macro runs
@@ -139,8 +140,9 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - The sequencer writes a word to every row and drives its complement on DIN through
        the hold, then repeats with the inverted word; the model's droop depends on WBL
      - selftest bench: its pin monitor checks the complement on DIN at every hold edge, and the
-       model's weak cells fail only with it. Planted fault tests/faults/selftest_hold_word.patch.
-       The model is built apart and listed as pending until it lands
+       model's weak cells fail only with it. Planted fault tests/faults/selftest_hold_word.patch
+       (6 failures in the CI run of 87e2f3b). The model bench prints each cell's droop with
+       WBL opposite and equal
    * - L1
      - The read strobe re-arms
      - RWL back at VDD recharged the replica bitline, SAE reset and RWL_EN fired again: three strobes a read, 16.6 pC of VDD charge a read against 1.6 pC a write

@@ -123,10 +123,11 @@ sn_one_transistor.dat, sn_one_model.dat, sn_zero_transistor.dat and sn_zero_mode
 Results
 -------
 
-``signoff sim signoff/phegainram.toml model --corner tt`` and ``--corner ff`` on the drawn slice
-extracted with capacitance and the schematic periphery, 2026-12-23. Each command runs the
-bench at 70 C with VNEG -0.2 V and at 27 C with the corner's own VNEG, two runs side by side,
-in 96 to 121 s at tt and 102 to 141 s at ff on the shared machine.
+``signoff sim signoff/phegainram.toml model --corner tt,ff`` on be72dc7, the drawn slice
+extracted with capacitance in the schematic periphery. The command runs each corner at 70 C
+with VNEG -0.2 V and at 27 C with the corner's own VNEG. The rows' figures (0.168 % at ff and
+70 C, 1186.5 ms at tt and 27 C) are the same in the CI run of 87e2f3b, where a run took 115 s
+with eight processes sharing eight cores.
 
 ======================================  ============  =============
 Figure                                  tt, 27 C      ff, 70 C
@@ -164,5 +165,5 @@ tests/faults/gain_cell_junction.patch types MW's source area with 29 in place of
 gain cell schematic, a hundred times the drawn area on SN. LVS does not compare junction
 areas, so ``make all`` passes and the slice is unchanged. The model's junction current goes
 from 16 fA to 726 fA at ff and 70 C, its droop of a 1 from 56 mV to 93 mV and its retention
-from 18.5 ms to 10 ms, and droop_error_pct reads 65.4 %, so model_droop fails. That run was
-the bench by hand at ff on a patched copy; ``signoff run --only faults`` was not run.
+from 18.5 ms to 10 ms, and droop_error_pct reads 65.4 %, so model_droop fails (the bench by
+hand at ff on a patched copy). The CI run of 87e2f3b caught it with the same 65.4 %.

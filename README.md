@@ -29,7 +29,7 @@ row at the rising edge of a 100 MHz clock and latches it on DOUT.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of fac9487
+Every figure below comes from one run of `.ci/run` on a clean clone of 87e2f3b
 (2026-12-23), whose `signoff run` writes the same rows to build/signoff/NAME/spec/table.md.
 The column slice is drawn: every macro and slice bench simulates its extraction
 (capacitance only) inside the schematic periphery, and signoff labels such a row
@@ -51,6 +51,13 @@ Rows not met are in signoff/pending.
 | sense_offset, 3 sigma | within 30 mV | -26.6 to +24.8 mV (mean -0.9 mV, sigma 8.6 mV, 30 samples) | tt | offset | schematic, drawn wires |
 | test_mode_droop | at least 10 | 29.1 (0.82 against 23.8 mV/ms) | tt, 27 C | testmode, slice | extracted slice |
 | power | at most 1.5 mW | 0.930 mW (VDD 0.817 mW, VDDH 0.114 mW, static 0.9 uW) | tt | power | extracted slice |
+| model_droop | within 25 % | 0.168 % (model 56.02 mV against the slice's 56.12 mV) | ff, 70 C, VNEG -0.2 V | model | model against the extracted slice |
+| retention_64ms (stretch) | at least 64 ms | 1186.5 ms | tt, 27 C | model | model |
+| selftest_bench | 0 failures | 0 (six runs) | one run | selftest, Icarus | RTL and model |
+| selftest_reset | 0 outputs | 0 | one run | selftest, Icarus | RTL |
+| selftest_setup_slack | at least 0 ns | 1.262 ns | slow corner, 5 % derate | selftest_flow | routed sequencer |
+| selftest_hold_slack | at least 0 ns | 0.151 ns | fast corner, 5 % derate | selftest_flow | routed sequencer |
+| selftest_route | 0 violations | 0 | one run | selftest_flow | routed sequencer |
 | column_slice: read_separation | at least 100 mV | 203 to 214 mV, not judged by signoff (pending, tool) | worst ff, 70 C | retention, slice | extracted slice |
 
 The column slice itself (signoff/column_slice.toml, same run): DRC clean in the kit's
@@ -73,26 +80,32 @@ Other figures of the same run, at tt unless named (function bench, extracted sli
 | separation of a 1 and of a 0 at the strobe after the hold (retention) | 532 mV and 211 mV (436 and 207 mV at sf) |
 | SN droop of a 1 and rise of a 0 over the 1 ms hold, 70 C (retention) | 15.4 and 20.0 mV (152 and 88 mV at sf) |
 
-The planted fault, tests/faults/vlow_interlock.patch, counted 13 switch-overlap steps in
-function_long at tt in the same run, so function_typical fails with it.
+The planted faults were caught in the same run: tests/faults/vlow_interlock.patch counted 13
+switch-overlap steps in function_long at tt (function_typical), tests/faults/gain_cell_junction.patch
+gave a model droop 65.4 % from the slice's (model_droop), and tests/faults/selftest_hold_word.patch
+6 failures (selftest_bench).
 
-Wall times of that run, eight ngspice processes sharing eight cores (seconds):
+Wall times of that run, eight processes sharing eight cores (seconds):
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function (whole macro) | 5 | 276 | 1352 |
-| function_long (whole macro) | 1 | 413 | 413 |
-| access (whole macro) | 11 | 60 | 568 |
-| power (whole macro) | 1 | 194 | 194 |
-| retention (slice) | 10 | 121 | 554 |
-| retention (slice, column_slice configuration) | 5 | 121 | 576 |
-| testmode (slice) | 1 | 17 | 17 |
-| offset | 30 | 38 | 1048 |
+| function (whole macro) | 5 | 451 | 1864 |
+| function_long (whole macro) | 1 | 446 | 446 |
+| access (whole macro) | 11 | 65 | 637 |
+| power (whole macro) | 1 | 225 | 225 |
+| retention (slice) | 5 | 187 | 801 |
+| retention (slice, column_slice configuration) | 5 | 158 | 713 |
+| testmode (slice) | 1 | 26 | 26 |
+| offset | 30 | 70 | 1671 |
+| model (gain cell, slice and Icarus) | 2 | 115 | 229 |
+| selftest (Icarus) | 1 | 2 | 2 |
+| selftest_flow (stock flow on 2 cores) | 1 | 178 | 178 |
 
-The whole `.ci/run` took 20.3 minutes, with 79 minutes of bench simulation and 6.5 minutes
-for the planted fault's function_long run. The plan asks a whole-macro run under 8 minutes
-on one core and a slice run under 3. The retention deck at tt took 191 s alone on the
-extracted slice (Run-time attempts).
+The whole `.ci/run` took 25.3 minutes, with 113 minutes of bench runs and 7.3 minutes for
+the three planted faults of the main configuration. The CI log of earlier runs counted the
+retention runs of both configurations under the main one (10 runs), and left out the command
+benches. The plan asks a whole-macro run under 8 minutes on one core and a slice run under
+3. The retention deck at tt took 191 s alone on the extracted slice (Run-time attempts).
 
 Outside CI, `make crossings` and `make mismatch_hold` ran on the schematic slice before it
 was drawn (Corner crossings and the hold with mismatch), and `make power_up_orders` on the
