@@ -8,9 +8,7 @@ proc read_report {path} {
   return $text
 }
 
-proc is_number {value} {
-  return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
+source [file join [file dirname [info script]] figures.tcl]
 
 # TIMING
 # One corner's report from scripts/selftest_routed.tcl: liberty, setup_slack_ns, hold_slack_ns

@@ -63,8 +63,8 @@ proc simulate {deck {name ""} {more {}}} {
 proc compile {bench} {
     global root run_dir
     set output [file join $run_dir $bench.vvp]
-    if {[catch {exec iverilog -g2012 -o $output [file join $root model phegainram.sv] \
-            [file join $root bench model $bench.sv] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root bench model] -o $output \
+            [file join $root model phegainram.sv] [file join $root bench model $bench.sv] 2>@1} message]} {
         fail "iverilog failed on $bench: $message"
     }
     return $output

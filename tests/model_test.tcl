@@ -102,7 +102,8 @@ proc model_run {bench parameters arguments} {
     if {![file exists $source]} {
         set source [file join $root tests cases $bench.sv]
     }
-    if {[catch {exec iverilog -g2012 -o $program [file join $root model phegainram.sv] $source 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root bench model] -o $program \
+            [file join $root model phegainram.sv] $source 2>@1} message]} {
         return [list 1 $message]
     }
     set status [catch {exec vvp -n $program +phegainram_parameters=$parameters {*}$arguments 2>@1} output]

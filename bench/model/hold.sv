@@ -3,30 +3,7 @@
 
 module hold_bench;
 
-  logic        clock = 0;
-  logic [3:0]  address = 0;
-  logic        read = 0;
-  logic        write = 0;
-  logic [15:0] data = 0;
-  logic        test = 0;
-  logic [15:0] out;
-  real vdd, vddh, vneg, vref, vss;
-
-  phegainram macro (
-    .CLK(clock), .ADDR(address), .RE(read), .WE(write), .DIN(data), .TM(test), .DOUT(out),
-    .VDD(vdd), .VDDH(vddh), .VNEG(vneg), .VREF(vref), .VSS(vss)
-  );
-
-  // One 10 ns cycle, inputs set half a cycle before the rising edge
-  task automatic cycle(input logic read_enable, input logic write_enable, input int row,
-                       input logic [15:0] word);
-    read = read_enable;
-    write = write_enable;
-    address = row;
-    data = word;
-    #5 clock = 1;
-    #5 clock = 0;
-  endtask
+  `include "macro_pins.svh"
 
   initial begin
     int bitline_high, test_mode;

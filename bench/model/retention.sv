@@ -3,32 +3,10 @@
 
 module retention_bench;
 
-  logic        clock = 0;
-  logic [3:0]  address = 0;
-  logic        read = 0;
-  logic        write = 0;
-  logic [15:0] data = 0;
-  logic        test = 0;
-  logic [15:0] out;
-  real vdd, vddh, vneg, vref, vss;
-
-  phegainram macro (
-    .CLK(clock), .ADDR(address), .RE(read), .WE(write), .DIN(data), .TM(test), .DOUT(out),
-    .VDD(vdd), .VDDH(vddh), .VNEG(vneg), .VREF(vref), .VSS(vss)
-  );
+  `include "macro_pins.svh"
 
   int trials = 0;
   logic [15:0] words [2] = '{16'hAAAA, 16'h5555};
-
-  task automatic cycle(input logic read_enable, input logic write_enable, input int row,
-                       input logic [15:0] word);
-    read = read_enable;
-    write = write_enable;
-    address = row;
-    data = word;
-    #5 clock = 1;
-    #5 clock = 0;
-  endtask
 
   // TRIAL
   // Every row written with the word, then WBL at its complement through a clock-stopped hold,
