@@ -54,10 +54,15 @@ build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice s
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
 
-layout: build/layout/column_slice.gds
+layout: build/layout/column_slice.gds build/layout/column_pair.gds
 
 build/layout/column_slice.gds: layout/column_slice.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_slice.tcl
+	@test -s $@
+
+# Two abutted slices, checked for the deep n-well they share
+build/layout/column_pair.gds: layout/column_pair.tcl build/layout/column_slice.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column_pair.tcl
 	@test -s $@
 
 sim: all

@@ -16,10 +16,14 @@ proc via {layer x y} {
     set h [dict get {via1 0.13 via2 0.14 via3 0.16} $layer]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
+# Each pin is also listed for the tile of layout/column_pair.tcl
+set pins {}
 proc pin {name layer x y} {
+    global pins
     box [um $x] [um $y] [um $x] [um $y]
     label $name center $layer
     port make
+    lappend pins [list $name $layer $x $y]
 }
 
 # DEVICES
@@ -49,53 +53,69 @@ set pitch 4.0
 set rows 16
 set width 9.0
 set top [expr {$rows * $pitch}]
-set mr_x 1.4
+set mr_x 1.75
 set mw_x 5.8
-set rbl_x 1.805
+set rbl_x 2.155
 set wbl_x 6.285
 set mim_x 5.8
+# Track centres above each row's devices, top down: SN, VSS, RWL, VSS, WWL
+set sn_y 1.0
+set shield_y 0.44
+set wwl_y -0.88
 
 # ARRAY
-# RWL on MR's source and WWL on MW's gate. SN runs on met2 from MR's gate to MW's source,
-# and up through an island in metal 3 to the MIM's top plate.
+# RWL on MR's source and WWL on MW's gate, each between two VSS tracks, since an idle WWL
+# dips below VLOW as a RWL beside it falls. SN runs on met2 above the upper VSS track, from
+# MR's gate to MW's source, and up a via stack over MR's gate to the MIM's top plate.
 for {set i 0} {$i < $rows} {incr i} {
     set y [expr {2.0 + $pitch * $i}]
     mos mr$i sky130_fd_pr__nfet_01v8_lvt $mr_x $y 0.42 0.15 top
     mos mw$i sky130_fd_pr__nfet_g5v0d10v5 $mw_x $y 0.42 0.5 bottom
     mim xcs$i [expr {$mim_x - 2.43}] [expr {$y - 1.7}] 3.0
-    rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-    rect metal2 0 [expr {$y - 0.635}] $width [expr {$y - 0.335}]
-    rect metal2 1.1 [expr {$y + 0.37}] [expr {$mw_x - 0.19}] [expr {$y + 0.67}]
+    foreach offset [list $shield_y 0 [expr {-$shield_y}] $wwl_y] {
+        rect metal2 0 [expr {$y + $offset - 0.15}] $width [expr {$y + $offset + 0.15}]
+    }
+    foreach offset [list $shield_y [expr {-$shield_y}]] {
+        via via1 0.3 [expr {$y + $offset}]
+    }
     pin RWL$i metal2 0.3 $y
-    pin WWL$i metal2 0.3 [expr {$y - 0.485}]
+    pin WWL$i metal2 0.3 [expr {$y + $wwl_y}]
     # RWL
-    rect metal1 1.05 [expr {$y - 0.16}] 1.31 [expr {$y + 0.16}]
-    via via1 1.18 $y
+    rect metal1 [expr {$mr_x - 0.35}] [expr {$y - 0.16}] [expr {$mr_x - 0.09}] [expr {$y + 0.16}]
+    via via1 [expr {$mr_x - 0.22}] $y
     # WWL
-    rect metal1 [expr {$mw_x - 0.13}] [expr {$y - 0.645}] [expr {$mw_x + 0.13}] [expr {$y - 0.325}]
-    via via1 $mw_x [expr {$y - 0.485}]
+    rect metal1 [expr {$mw_x - 0.13}] [expr {$y + $wwl_y - 0.16}] [expr {$mw_x + 0.13}] [expr {$y - 0.325}]
+    via via1 $mw_x [expr {$y + $wwl_y}]
     # SN
-    rect metal1 1.27 [expr {$y + 0.36}] 1.53 [expr {$y + 0.68}]
-    via via1 1.4 [expr {$y + 0.52}]
-    rect metal1 [expr {$mw_x - 0.54}] [expr {$y - 0.21}] [expr {$mw_x - 0.28}] [expr {$y + 0.68}]
-    via via1 [expr {$mw_x - 0.41}] [expr {$y + 0.52}]
-    via via2 1.44 [expr {$y + 0.52}]
-    rect metal3 1.2 [expr {$y + 0.3}] 2.1 [expr {$y + 0.74}]
-    via via3 1.85 [expr {$y + 0.52}]
-    rect metal4 1.68 [expr {$y + 0.345}] 4.0 [expr {$y + 0.695}]
+    set sn [expr {$y + $sn_y}]
+    rect metal2 [expr {$mr_x - 0.25}] [expr {$sn - 0.15}] [expr {$mw_x - 0.16}] [expr {$sn + 0.15}]
+    rect metal2 [expr {$mr_x - 0.25}] [expr {$sn - 0.25}] [expr {$mr_x + 0.25}] [expr {$sn + 0.25}]
+    rect metal1 [expr {$mr_x - 0.145}] [expr {$y + 0.36}] [expr {$mr_x + 0.145}] [expr {$sn + 0.16}]
+    rect metal1 [expr {$mw_x - 0.54}] [expr {$y - 0.21}] [expr {$mw_x - 0.28}] [expr {$sn + 0.16}]
+    via via1 [expr {$mw_x - 0.41}] $sn
+    via via1 $mr_x $sn
+    via via2 $mr_x $sn
+    via via3 $mr_x $sn
+    rect metal3 [expr {$mr_x - 0.25}] [expr {$sn - 0.25}] [expr {$mr_x + 0.25}] [expr {$sn + 0.25}]
+    rect metal4 [expr {$mr_x - 0.18}] [expr {$sn - 0.175}] 4.0 [expr {$sn + 0.175}]
 }
 # Bitlines on MR's drain and MW's drain
-rect metal1 1.69 -1.76 1.92 [expr {$top - 1.8}]
+rect metal1 [expr {$rbl_x - 0.115}] -1.76 [expr {$rbl_x + 0.115}] [expr {$top - 1.8}]
 rect metal1 [expr {$wbl_x - 0.115}] -1.0 [expr {$wbl_x + 0.115}] [expr {$top - 1.8}]
 
-# WRITE P-WELL
-# Deep n-well ringed by n-well on VDD, with the VNEG p-well in the hole.
-# Keep MV diffusion 0.825 um from this low-voltage n-well (hvi.5).
-rect dnwell 2.6 -1.33 8.23 [expr {$top + 1.33}]
-rect nwell 2.2 -1.73 8.63 [expr {$top + 1.73}]
-box [um 3.63] [um -0.3] [um 7.2] [um [expr {$top + 0.3}]]
-erase nwell
-paint pwell
+# DEEP N-WELL
+# One deep n-well under the array, drawn to the slice's edges so that abutted slices share
+# it: separate wells 9 um apart could not keep the 6.3 um of dnwell.3. Its n-well runs
+# 0.4 um past each edge, so that the slice alone closes its ring. Two holes in the n-well:
+# MR in a p-well on VSS, MW in a p-well on VNEG.
+rect dnwell 0 -1.33 $width [expr {$top + 1.33}]
+rect nwell -0.4 -1.73 [expr {$width + 0.4}] [expr {$top + 1.73}]
+foreach {x1 x2} {1.03 2.46 3.63 7.2} {
+    box [um $x1] [um -0.3] [um $x2] [um [expr {$top + 0.3}]]
+    erase nwell
+    paint pwell
+}
+# Keep MV diffusion 0.825 um from this low-voltage n-well (hvi.5)
 rect mvpsd 4.46 0.7 4.86 [expr {$top - 0.7}]
 rect mvpsc 4.575 0.85 4.745 [expr {$top - 0.85}]
 rect locali 4.535 0.77 4.785 [expr {$top - 0.77}]
@@ -107,54 +127,69 @@ rect nsd 7.6 -1.4 8.0 [expr {$top + 1.4}]
 rect nsc 7.715 -1.25 7.885 [expr {$top + 1.25}]
 rect locali 7.675 -1.33 7.925 [expr {$top + 1.33}]
 rect viali 7.715 -1.2 7.885 [expr {$top + 1.2}]
-
-# SUBSTRATE TAP
-# Under the VSS rail, beside every MR
-rect psd 0.15 0.0 0.45 $top
-rect psc 0.215 0.15 0.385 [expr {$top - 0.15}]
-rect locali 0.175 0.07 0.425 [expr {$top - 0.07}]
-rect viali 0.215 0.2 0.385 [expr {$top - 0.2}]
+# Taps of the VSS p-well between rows, through local interconnect to the VSS rail
+for {set i 0} {$i < $rows - 1} {incr i} {
+    set y [expr {4.0 + $pitch * $i}]
+    rect psd 1.25 [expr {$y - 0.225}] 1.9 [expr {$y + 0.225}]
+    rect psc 1.315 [expr {$y - 0.085}] 1.835 [expr {$y + 0.085}]
+    rect locali 0.175 [expr {$y - 0.165}] 1.875 [expr {$y + 0.165}]
+    rect viali 0.215 [expr {$y - 0.085}] 0.385 [expr {$y + 0.085}]
+}
 
 # MIM BOTTOM PLATES
 # Merge the 16 plates into one, since plates closer than 1.2 um fail capm.2b.
-# A VSS spine takes the plate down to the periphery.
-rect metal3 [expr {$mim_x - 2.43}] 0.3 [expr {$mim_x + 2.43}] [expr {$top - 0.3}]
-rect metal3 7.9 -2.77 8.5 [expr {$top - 0.3}]
+# A VSS spine at the edge takes the plate down through the periphery.
+set spine_x 8.65
+rect metal3 [expr {$mim_x - 2.43}] 0.3 [expr {$spine_x + 0.2}] [expr {$top - 0.3}]
 
 # PERIPHERY
 # Rows of devices with their gates up and their sources and drains down. Between two rows
 # runs a channel of met2 tracks. The row above drops onto the upper tracks and the row below
 # rises to the lower ones, so no two met1 drops cross. Nets that span channels ride met3
 # risers. Sense pair in two rows, A B over B A, with a shorted dummy at each row end.
+# The sense amplifier is the mirror of itself about x = 4.1, where SAE rises: RBL, XA and
+# ZERO_b on one side face REF, XB and ONE_b on the other, so SAE's edge couples alike into both.
+# The tail device is drawn as two halves, VSS outside, for the same reason.
 # Each device: name model w l x gate left right
 set periphery {
-    {{dummy0 nfet_01v8 1.0 0.5 1.5 VSS VSS VSS} {xm2a nfet_01v8 1.0 0.5 2.9 RBL TAIL XA}
-     {xm3a nfet_01v8 1.0 0.5 4.3 REF TAIL XB} {dummy1 nfet_01v8 1.0 0.5 5.7 VSS VSS VSS}}
-    {{dummy2 nfet_01v8 1.0 0.5 1.5 VSS VSS VSS} {xm3b nfet_01v8 1.0 0.5 2.9 REF TAIL XB}
-     {xm2b nfet_01v8 1.0 0.5 4.3 RBL TAIL XA} {dummy3 nfet_01v8 1.0 0.5 5.7 VSS VSS VSS}}
-    {{xm4 nfet_01v8 4.0 0.3 1.5 ONE_b XA ZERO_b} {xm5 nfet_01v8 4.0 0.3 2.8 ZERO_b XB ONE_b}
-     {xm1 nfet_01v8 2.0 0.15 4.0 SAE TAIL VSS} {xmn nfet_01v8 0.84 0.15 5.2 DATA_b WBL VSS}}
-    {{xm6 pfet_01v8 1.0 0.15 1.4 ONE_b ZERO_b VDD} {xm7 pfet_01v8 1.0 0.15 2.45 ZERO_b ONE_b VDD}
-     {xm8 pfet_01v8 0.5 0.15 3.5 SAE ZERO_b VDD} {xm9 pfet_01v8 0.5 0.15 4.55 SAE ONE_b VDD}
-     {xmp pfet_01v8 1.68 0.15 5.6 DATA_b WBL VDD}}
-    {{xm10 pfet_01v8 0.5 0.15 1.4 SAE XA XB} {xm11 pfet_01v8 1.0 0.15 2.45 SAE ONE_b ZERO_b}
-     {xprecharge1 pfet_01v8 1.0 0.15 3.5 PRE_b RBL VDD} {xreference1 pfet_01v8 1.0 0.15 4.55 PRE_b REF VREF}}
-    {{xprecharge2 pfet_01v8 4.0 0.15 1.6 CLAMP_b RBL VDD} {xreference2 pfet_01v8 4.0 0.15 3.0 CLAMP_b REF VREF}}
+    {{dummy0 nfet_01v8 1.0 0.5 2.0 VSS VSS VSS} {xm2a nfet_01v8 1.0 0.5 3.4 RBL XA TAIL}
+     {xm3a nfet_01v8 1.0 0.5 4.8 REF TAIL XB} {dummy1 nfet_01v8 1.0 0.5 6.2 VSS VSS VSS}}
+    {{dummy2 nfet_01v8 1.0 0.5 2.0 VSS VSS VSS} {xm3b nfet_01v8 1.0 0.5 3.4 REF XB TAIL}
+     {xm2b nfet_01v8 1.0 0.5 4.8 RBL TAIL XA} {dummy3 nfet_01v8 1.0 0.5 6.2 VSS VSS VSS}}
+    {{xmn nfet_01v8 0.84 0.15 1.4 DATA_b WBL VSS} {xm4 nfet_01v8 4.0 0.3 2.525 ONE_b XA ZERO_b}
+     {xm1a nfet_01v8 1.0 0.15 3.6 SAE VSS TAIL} {xm1b nfet_01v8 1.0 0.15 4.6 SAE TAIL VSS}
+     {xm5 nfet_01v8 4.0 0.3 5.675 ZERO_b ONE_b XB}}
+    {{xm8 pfet_01v8 0.5 0.15 2.525 SAE ZERO_b VDD} {xm6 pfet_01v8 1.0 0.15 3.575 ONE_b VDD ZERO_b}
+     {xm7 pfet_01v8 1.0 0.15 4.625 ZERO_b ONE_b VDD} {xm9 pfet_01v8 0.5 0.15 5.675 SAE VDD ONE_b}
+     {xmp pfet_01v8 1.68 0.15 6.8 DATA_b WBL VDD}}
+    {{xprecharge1 pfet_01v8 1.0 0.15 3.05 PRE_b RBL VDD} {xm10 pfet_01v8 0.5 0.15 4.1 SAE XA XB}
+     {xreference1 pfet_01v8 1.0 0.15 5.15 PRE_b VREF REF}}
+    {{xprecharge2 pfet_01v8 4.0 0.15 3.05 CLAMP_b RBL VDD} {xm11 pfet_01v8 1.0 0.15 4.1 SAE ONE_b ZERO_b}
+     {xreference2 pfet_01v8 4.0 0.15 5.15 CLAMP_b VREF REF}}
 }
 # Tracks of each channel, top down. Channel 0 also takes the bitlines from the array.
-# Keep RBL and REF apart, with a quiet line beside each, and keep each side of the latch
-# the mirror of the other: XA with XB, ONE_b with ZERO_b.
+# Keep RBL and REF apart, with a quiet line beside each. ONE_b and ZERO_b take two tracks in
+# channel 3, since their drops from above and rises from below meet at mirrored places.
 set channels {
     {WBL RBL VSS REF}
-    {XA TAIL XB VSS REF VSS RBL}
-    {XA TAIL XB VSS ONE_b ZERO_b DATA_b SAE}
-    {XA TAIL XB VSS WBL ZERO_b ONE_b ZERO_b DATA_b SAE}
+    {TAIL VSS XA XB REF VSS RBL}
+    {TAIL VSS XA XB VSS ONE_b ZERO_b DATA_b SAE}
+    {TAIL XA XB VSS WBL ZERO_b ONE_b ONE_b ZERO_b DATA_b SAE}
     {ZERO_b ONE_b WBL VDD SAE PRE_b}
-    {ONE_b XA XB ZERO_b VDD RBL VREF REF VDD CLAMP_b}
-    {RBL VDD REF VREF}
+    {XA XB VDD RBL VREF REF VDD SAE CLAMP_b}
+    {ONE_b ZERO_b RBL VDD REF VREF}
 }
-set riser_x {RBL 0.9 VREF 1.54 SAE 2.18 TAIL 2.82 DATA_b 3.46 ZERO_b 4.1 XA 4.74 XB 5.38
-    ONE_b 6.02 WBL 6.66 REF 7.3}
+# Risers in pairs about SAE's, TAIL on both sides of it. VREF and DATA_b share a column at
+# different heights, beside RBL's. REF's lies between a VSS riser and the VSS spine, away
+# from WBL's.
+set risers {RBL 0.9 VREF 1.54 DATA_b 1.54 ZERO_b 2.18 XA 2.82 TAIL 3.46 SAE 4.1 TAIL 4.74
+    XB 5.38 ONE_b 6.02 WBL 6.66 VSS 7.3 REF 7.94}
+proc riser_xs {net} {
+    global risers
+    set xs {}
+    foreach {name x} $risers { if {$name eq $net} { lappend xs $x } }
+    return $xs
+}
 set ports {PRE_b CLAMP_b SAE DATA_b VREF ONE_b ZERO_b}
 
 # Track y of a net in a channel, the first for drops from above and the last for rises from below
@@ -190,8 +225,8 @@ rect metal1 [expr {$rbl_x - 0.13}] [expr {[track_y 0 RBL above] - 0.16}] [expr {
 lappend reach(0,WBL,[track_y 0 WBL above]) $wbl_x
 via via1 $wbl_x [track_y 0 WBL above]
 rect metal1 [expr {$wbl_x - 0.13}] [expr {[track_y 0 WBL above] - 0.16}] [expr {$wbl_x + 0.13}] 0
-lappend reach(0,VSS,[track_y 0 VSS above]) 8.2
-via via2 8.2 [track_y 0 VSS above]
+lappend reach(0,VSS,[track_y 0 VSS above]) $spine_x
+via via2 $spine_x [track_y 0 VSS above]
 
 set row 0
 foreach devices $periphery {
@@ -239,11 +274,11 @@ foreach key [array names track] {
     foreach t $track($key) {
         set xs {}
         if {[info exists reach($channel,$net,$t)]} { set xs $reach($channel,$net,$t) }
-        if {[dict exists $riser_x $net]} { lappend xs [dict get $riser_x $net] }
+        lappend xs {*}[riser_xs $net]
+        # Supply tracks run from the VSS rail, as quiet lines beside their neighbours
         if {$net eq "VSS"} { lappend xs 0.3; via via1 0.3 $t }
-        if {$net eq "VDD"} { lappend xs 7.8; via via1 7.8 $t }
-        set x1 [expr {min(0.3, [tcl::mathfunc::min {*}$xs]) - 0.2}]
-        if {$net ni {VSS VDD} && $net ni $ports} { set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] }
+        if {$net eq "VDD"} { lappend xs 0.3 7.8; via via1 7.8 $t }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         rect metal2 $x1 [expr {$t - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$t + 0.15}]
         if {$net in $ports && ![info exists labelled($net)]} {
             pin $net metal2 [expr {$x1 + 0.1}] $t
@@ -253,19 +288,40 @@ foreach key [array names track] {
 }
 
 # RISERS
-foreach {net x} $riser_x {
+foreach {net x} $risers {
     set ys {}
     foreach key [array names track *,$net] { lappend ys {*}$track($key) }
     foreach t $ys { via via2 $x $t }
     set y1 [tcl::mathfunc::max {*}$ys]
     set y2 [tcl::mathfunc::min {*}$ys]
     if {$net eq "REF"} { set y2 [expr {$y2 - 0.6}] }
+    # Run the VSS riser the whole length of REF's, which WBL's and ONE_b's would see
+    if {$net eq "VSS"} {
+        foreach key [array names track *,REF] { set y2 [tcl::mathfunc::min $y2 {*}$track($key)] }
+        set y2 [expr {$y2 - 0.6}]
+    }
     rect metal3 [expr {$x - 0.17}] [expr {$y2 - 0.165}] [expr {$x + 0.17}] [expr {$y1 + 0.165}]
 }
 
+# RBL SHIELD
+# Fill the rest of the column of VREF's and DATA_b's risers, beside RBL's: a VSS riser above
+# DATA_b's and VREF's riser up to it. REF's riser has VSS on both sides, and without this a
+# latch riser would see RBL's across the gap.
+set shield_x [lindex [riser_xs DATA_b] 0]
+set data_ys [concat {*}[lmap key [array names track *,DATA_b] {set track($key)}]]
+set vss_ys [concat {*}[lmap key [array names track *,VSS] {set track($key)}]]
+set stub_bottom [expr {[tcl::mathfunc::max {*}$data_ys] + 0.465}]
+set stub_ys [lmap t $vss_ys {expr {$t - 0.165 >= $stub_bottom ? $t : [continue]}}]
+foreach t $stub_ys { via via2 $shield_x $t }
+rect metal3 [expr {$shield_x - 0.17}] $stub_bottom [expr {$shield_x + 0.17}] \
+    [expr {[tcl::mathfunc::max {*}$stub_ys] + 0.165}]
+set vref_top [expr {[tcl::mathfunc::min {*}$data_ys] - 0.465}]
+set vref_ys [concat {*}[lmap key [array names track *,VREF] {set track($key)}]]
+rect metal3 [expr {$shield_x - 0.17}] [tcl::mathfunc::max {*}$vref_ys] [expr {$shield_x + 0.17}] $vref_top
+
 # REFERENCE CAPACITOR
 # Top plate from the REF riser on metal 4, bottom plate to the VSS rail on met2
-set ref_x [dict get $riser_x REF]
+set ref_x [riser_xs REF]
 set ref_bottom [expr {[track_y 6 REF below] - 0.6}]
 set mim_y [expr {$ref_bottom - 1.6 - 2.6}]
 mim xc1 2.6 $mim_y 2.4
@@ -277,6 +333,7 @@ rect metal2 0.1 [expr {$mim_y + 1.15}] 5.65 [expr {$mim_y + 1.45}]
 via via1 0.3 [expr {$mim_y + 1.3}]
 via via2 5.45 [expr {$mim_y + 1.3}]
 set bottom_y [expr {$mim_y - 0.5}]
+rect metal3 [expr {$spine_x - 0.2}] [expr {$ref_bottom - 0.4}] [expr {$spine_x + 0.2}] 0.3
 
 # PERIPHERY WELL
 rect nwell 0.7 [expr {$bottom_y + 0.3}] 8.2 $well_top
@@ -294,5 +351,8 @@ port renumber
 save column_slice
 writeall force
 gds write column_slice.gds
+set handle [open column_slice.pins w]
+puts $handle [join $pins \n]
+close $handle
 puts "column_slice: [box values]"
 quit -noprompt
