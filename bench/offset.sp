@@ -49,13 +49,13 @@ xcell14 VNEG WBL VDD RBL VNEG VSS gain_cell
 xcell15 VNEG WBL VDD RBL VNEG VSS gain_cell
 xwell VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=232.6 perim=136.4
 xwrite VSS WBL VDD VSS wbl_driver
-* Wires of the drawn slice, from its extraction of 2026-12-23: RBL 23.0 fF, REF 14.5 fF and
-* WBL 20.3 fF, with 0.48 fF from WBL to RBL and 2.75 fF from WBL to REF, the rest to VSS
-cwire_rbl RBL VSS 22.5f
-cwire_ref REF VSS 11.7f
-cwire_wbl WBL VSS 17.1f
-ccouple_rbl WBL RBL 0.48f
-ccouple_ref WBL REF 2.75f
+* Wires of the drawn slice, from its extraction of 2026-12-23: RBL 26.1 fF, REF 17.8 fF and
+* WBL 22.5 fF, with 0.43 fF from WBL to RBL and 0.10 fF from WBL to REF, the rest to VSS
+cwire_rbl RBL VSS 25.7f
+cwire_ref REF VSS 17.7f
+cwire_wbl WBL VSS 21.9f
+ccouple_rbl WBL RBL 0.43f
+ccouple_ref WBL REF 0.10f
 xprecharge PRE_b CLAMP_b RBL LEVEL rbl_precharge
 xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
 xsense SAE RBL REF ONE_b ZERO_b VDD VSS sense_amp

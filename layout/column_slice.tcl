@@ -275,7 +275,7 @@ foreach key [array names track] {
         set xs {}
         if {[info exists reach($channel,$net,$t)]} { set xs $reach($channel,$net,$t) }
         lappend xs {*}[riser_xs $net]
-        # Supply tracks run from the VSS rail, as quiet lines beside their neighbours
+        # Supply tracks run the width of the slice, as quiet lines beside their neighbours
         if {$net eq "VSS"} { lappend xs 0.3; via via1 0.3 $t }
         if {$net eq "VDD"} { lappend xs 0.3 7.8; via via1 7.8 $t }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
@@ -304,8 +304,8 @@ foreach {net x} $risers {
 }
 
 # RBL SHIELD
-# Fill the rest of the column of VREF's and DATA_b's risers, beside RBL's: a VSS riser above
-# DATA_b's and VREF's riser up to it. REF's riser has VSS on both sides, and without this a
+# Fill the column of DATA_b's and VREF's risers beside RBL's: a VSS riser above DATA_b's,
+# and VREF's riser run up to DATA_b's. REF's riser has VSS on both sides, and without this a
 # latch riser would see RBL's across the gap.
 set shield_x [lindex [riser_xs DATA_b] 0]
 set data_ys [concat {*}[lmap key [array names track *,DATA_b] {set track($key)}]]
@@ -333,6 +333,7 @@ rect metal2 0.1 [expr {$mim_y + 1.15}] 5.65 [expr {$mim_y + 1.45}]
 via via1 0.3 [expr {$mim_y + 1.3}]
 via via2 5.45 [expr {$mim_y + 1.3}]
 set bottom_y [expr {$mim_y - 0.5}]
+# The VSS spine runs down beside REF's riser to the capacitor
 rect metal3 [expr {$spine_x - 0.2}] [expr {$ref_bottom - 0.4}] [expr {$spine_x + 0.2}] 0.3
 
 # PERIPHERY WELL
