@@ -21,7 +21,7 @@ CHECKED := $(filter-out build/column_slice.spice,$(NETLISTS)) $(SLICE) $(EXTRACT
 
 all: netlists layout benches
 
-benches: $(VECTORS) build/soa/phegainram.spice build/soa/slice.spice
+benches: $(VECTORS) $(WIRES) build/soa/phegainram.spice build/soa/slice.spice
 
 netlists: $(NETLISTS)
 
@@ -46,13 +46,28 @@ $(EXTRACTED) &: $(CONFIG)
 $(SLICE): build/layout/column_slice.gds build/column_slice.spice $(CONFIG)
 	signoff extract $(CONFIG) column_slice
 
+# The drawn slice's wires, for the benches that hold a slice's periphery without the slice:
+# the column's own lines with the control lines, and the wordlines, which share the rails
+ROWS := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+COLUMN_NETS := RBL REF WBL DATA_b ONE_b ZERO_b PRE_b CLAMP_b SAE VREF VDD VNEG VSS
+ROW_NETS := $(addprefix WWL,$(ROWS)) $(addprefix RWL,$(ROWS)) -rails VDD VNEG VSS
+WIRES := build/wires/column.spice build/wires/rows.spice
+
+build/wires/column.spice: scripts/slice_wires.tcl $(SLICE)
+	@mkdir -p build/wires
+	tclsh scripts/slice_wires.tcl $(SLICE) $@ column_wires $(COLUMN_NETS)
+
+build/wires/rows.spice: scripts/slice_wires.tcl $(SLICE)
+	@mkdir -p build/wires
+	tclsh scripts/slice_wires.tcl $(SLICE) $@ row_wires $(ROW_NETS)
+
 build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(CHECKED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(CHECKED)
 
-build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
+build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(WIRES) $(CHECKED)
 	@mkdir -p build/soa
-	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
+	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(WIRES) $(CHECKED)
 
 layout: build/layout/column_slice.gds
 

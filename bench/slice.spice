@@ -1,7 +1,26 @@
 * SLICE
-* The periphery and column 0, with the load of the other fifteen columns on every line that
-* crosses them. Each load is one device as wide as the fifteen it stands for. VREF samples
-* onto column 0's reference alone, behind the macro's 12.8 pF of decoupling.
+* The periphery, column 0 and the fifteen other columns without their cells. Those columns
+* carry the drawn slice's wires, so every line that crosses the slices couples to its
+* neighbours as in the array, and VREF samples onto sixteen references. Cell loads on the
+* wordlines are one device as wide as the fifteen it stands for. VREF has the macro's 12.8 pF
+* of decoupling.
+.include $ROOT/build/wires/column.spice
+.include $ROOT/build/wires/rows.spice
+
+* OTHER COLUMN
+* Precharge, reference sampling, sense amplifier and write driver of a column, on the drawn
+* slice's wires. Its data follows column 0's, so sixteen WBLs move together into their
+* references. Its cells stay in the wordline loads below, so its RBL stays at VDD and it
+* reads a 0. The data latch is left out: VREF does not see it.
+.subckt other_column PRE_b SAE CLAMP_b DATA VREF VDD VNEG VSS
+xinvert DATA VSS VSS VDD VDD DATA_b sky130_fd_sc_hd__inv_1
+xwrite DATA_b WBL VDD VSS wbl_driver
+xprecharge PRE_b CLAMP_b RBL VDD rbl_precharge
+xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
+xsense SAE RBL REF ONE_b ZERO_b VDD VSS sense_amp
+xwires RBL REF WBL DATA_b ONE_b ZERO_b PRE_b CLAMP_b SAE VREF VDD VNEG VSS column_wires
+.ends other_column
+
 .subckt slice CLK A0 A1 A2 A3 RE WE TM DIN0 DOUT0 VREF VDD VDDH VNEG VSS
 xperiphery CLK A0 A1 A2 A3 RE WE TM DATA_CLOCK PRE_b SAE CLAMP_b
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -10,6 +29,25 @@ xperiphery CLK A0 A1 A2 A3 RE WE TM DATA_CLOCK PRE_b SAE CLAMP_b
 xcolumn0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + PRE_b SAE CLAMP_b DATA_CLOCK DIN0 VREF DOUT0 VDD VNEG VSS column
+
+* OTHER COLUMNS
+* One data register for all fifteen, from column 0's data pin
+xdata DATA_CLOCK DIN0 VSS VSS VDD VDD other_data sky130_fd_sc_hd__dfxtp_1
+xcolumn1 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn2 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn3 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn4 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn5 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn6 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn7 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn8 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn9 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn10 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn11 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn12 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn13 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn14 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xcolumn15 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
 
 * WORDLINE LOADS
 * Fifteen MW gates on each WWL, and on each RWL fifteen MR holding a 1 with RBL at VDD, which
@@ -49,63 +87,51 @@ xread_load14 VDD VDD RWL14 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad
 xwrite_load15 VSS WWL15 VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 W=6.3 L=0.5 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 xread_load15 VDD VDD RWL15 VSS sky130_fd_pr__nfet_01v8_lvt W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 
-* CONTROL LOADS
-* Fifteen columns' precharge and reference switches on PRE_b and CLAMP_b, sense enables on
-* SAE, data register clock pins on DATA_CLOCK
-xprecharge_load VDD PRE_b VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
-xclamp_load VDD CLAMP_b VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
-xsense_load_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
-xsense_load_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=0.15 nf=60 ad=10.875 as=10.875 pd=109.8 ps=109.8
-xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
-xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15 ad=2.784 as=2.784 pd=27.9 ps=27.9
+* WORDLINE WIRES
+* The other fifteen columns' share of every wordline's wire, coupled line to line as drawn
+xrow_wires1 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires2 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires3 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires4 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires5 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires6 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires7 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires8 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires9 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires10 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires11 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires12 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires13 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires14 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+xrow_wires15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VNEG VSS row_wires
+
+* CLOCK LOAD
+* Clock pins of the other data registers, fourteen besides the one above
+xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=5.88 L=0.15 nf=14 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
+xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=8.96 L=0.15 nf=14 ad=2.5984 as=2.5984 pd=26.04 ps=26.04
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column
 cwell_load VNEG VDD 1740f
 
-* WIRE LOADS
-* Fifteen times the slice's own wire on each line that crosses it, from the slice's
-* extraction of 2026-12-23 (314.8 fF of wiring): 2.4 fF a write wordline, 2.48 fF a read
-* wordline, 1.44 fF on PRE_b, 1.31 fF on CLAMP_b and 6.87 fF on SAE, every coupling lumped
-* to VSS
-cwire_wwl0 WWL0 VSS 36f
-cwire_rwl0 RWL0 VSS 37.2f
-cwire_wwl1 WWL1 VSS 36f
-cwire_rwl1 RWL1 VSS 37.2f
-cwire_wwl2 WWL2 VSS 36f
-cwire_rwl2 RWL2 VSS 37.2f
-cwire_wwl3 WWL3 VSS 36f
-cwire_rwl3 RWL3 VSS 37.2f
-cwire_wwl4 WWL4 VSS 36f
-cwire_rwl4 RWL4 VSS 37.2f
-cwire_wwl5 WWL5 VSS 36f
-cwire_rwl5 RWL5 VSS 37.2f
-cwire_wwl6 WWL6 VSS 36f
-cwire_rwl6 RWL6 VSS 37.2f
-cwire_wwl7 WWL7 VSS 36f
-cwire_rwl7 RWL7 VSS 37.2f
-cwire_wwl8 WWL8 VSS 36f
-cwire_rwl8 RWL8 VSS 37.2f
-cwire_wwl9 WWL9 VSS 36f
-cwire_rwl9 RWL9 VSS 37.2f
-cwire_wwl10 WWL10 VSS 36f
-cwire_rwl10 RWL10 VSS 37.2f
-cwire_wwl11 WWL11 VSS 36f
-cwire_rwl11 RWL11 VSS 37.2f
-cwire_wwl12 WWL12 VSS 36f
-cwire_rwl12 RWL12 VSS 37.2f
-cwire_wwl13 WWL13 VSS 36f
-cwire_rwl13 RWL13 VSS 37.2f
-cwire_wwl14 WWL14 VSS 36f
-cwire_rwl14 RWL14 VSS 37.2f
-cwire_wwl15 WWL15 VSS 36f
-cwire_rwl15 RWL15 VSS 37.2f
-cwire_precharge PRE_b VSS 21.6f
-cwire_clamp CLAMP_b VSS 19.7f
-cwire_sense SAE VSS 103f
 .ends slice
 
-* Column 0's data pin alone: the other fifteen DIN pins have no column behind them here
+* Column 0's data pin alone: the other fifteen columns take their data from it
 xdrive_din0 source_din0 0 0 pins_source pins_source din0 sky130_fd_sc_hd__buf_2
 xmacro clk a0 a1 a2 a3 re we tm din0 dout0 vref vdd vddh vneg 0 slice
 cload0 dout0 0 10f

@@ -1,0 +1,147 @@
+# Writes the extracted slice's wire capacitance as a subcircuit of capacitors on chosen nets.
+# Usage: tclsh scripts/slice_wires.tcl NETLIST OUTFILE NAME NET... [-rails RAIL...]
+# NETLIST is the slice's extraction. Each capacitor between two of the NETs and RAILs stays a
+# coupling between them, each one from a NET or RAIL to any other net goes to VSS, which must be
+# one of them, and capacitors between other nets are left out. Capacitors between two RAILs are
+# left out too, so that another subcircuit on the same rails can carry them once. Capacitors on
+# one pair of nets are summed. Nets match whatever their case, and the subcircuit names them as
+# given, the NETs first.
+
+proc fail {message} {
+  puts stderr "slice_wires: $message"
+  exit 1
+}
+
+# Farads from a SPICE value, with or without a scale suffix
+proc farads {text} {
+  set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+  if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?f?$} \
+      $text -> number suffix]} {
+    return ""
+  }
+  set value [expr {double($number)}]
+  if {$suffix ne ""} { set value [expr {$value * [dict get $scales [string tolower $suffix]]}] }
+  return $value
+}
+
+# Joined logical lines, comments dropped
+proc netlist_lines {file} {
+  if {![file readable $file]} { fail "cannot read $file" }
+  set handle [open $file]
+  set lines {}
+  foreach text [split [read $handle] \n] {
+    if {[regexp {^\s*\*} $text] || [string trim $text] eq ""} continue
+    if {[string index $text 0] eq "+"} {
+      if {![llength $lines]} { fail "$file: continuation with no line before it" }
+      lset lines end "[lindex $lines end] [string range $text 1 end]"
+    } else {
+      lappend lines $text
+    }
+  }
+  close $handle
+  return $lines
+}
+
+if {$argc < 4} { fail "usage: tclsh scripts/slice_wires.tcl NETLIST OUTFILE NAME NET... \[-rails RAIL...\]" }
+lassign $argv netlist outfile name
+set arguments [lrange $argv 3 end]
+set split [lsearch -exact $arguments -rails]
+if {$split < 0} {
+  set lines $arguments
+  set rails {}
+} else {
+  set lines [lrange $arguments 0 $split-1]
+  set rails [lrange $arguments $split+1 end]
+  if {![llength $rails]} { fail "-rails with no rail" }
+}
+set nets [concat $lines $rails]
+if {[llength $nets] < 2} { fail "fewer than two nets" }
+set kept {}
+foreach net $nets {
+  set key [string tolower $net]
+  if {[dict exists $kept $key]} { fail "net $net named twice" }
+  dict set kept $key $net
+}
+set is_rail {}
+foreach rail $rails { dict set is_rail [string tolower $rail] 1 }
+if {![dict exists $kept vss]} { fail "VSS must be one of the nets" }
+
+# EXTRACTION
+# One subcircuit; every node a capacitor touches counts as seen
+set subcircuit ""
+set closed 0
+set seen {}
+set pairs {}
+set count 0
+foreach line [netlist_lines $netlist] {
+  set words [regexp -all -inline {\S+} $line]
+  set first [string tolower [lindex $words 0]]
+  if {$first eq ".subckt"} {
+    if {$subcircuit ne ""} { fail "$netlist: more than one subcircuit" }
+    set subcircuit [lindex $words 1]
+    foreach port [lrange $words 2 end] { dict set seen [string tolower $port] 1 }
+    continue
+  }
+  if {$first eq ".ends"} {
+    if {$subcircuit eq "" || $closed} { fail "$netlist: .ends outside a subcircuit" }
+    set closed 1
+    continue
+  }
+  if {[string index $first 0] ne "c"} continue
+  if {$subcircuit eq "" || $closed} { fail "$netlist: capacitor $first outside the subcircuit" }
+  if {[llength $words] != 4} { fail "$netlist: capacitor line '$line' is not NAME NODE NODE VALUE" }
+  lassign [string tolower [lrange $words 1 2]] a b
+  set value [farads [lindex $words 3]]
+  if {$value eq "" || $value < 0} { fail "$netlist: capacitor $first has no value in farads" }
+  dict set seen $a 1
+  dict set seen $b 1
+  incr count
+  if {$a eq $b} continue
+  set in_a [dict exists $kept $a]
+  set in_b [dict exists $kept $b]
+  if {$in_a && $in_b} {
+    set pair [lsort [list $a $b]]
+  } elseif {$in_a} {
+    set pair [lsort [list $a vss]]
+  } elseif {$in_b} {
+    set pair [lsort [list $b vss]]
+  } else {
+    continue
+  }
+  if {[lindex $pair 0] eq [lindex $pair 1]} continue
+  if {[dict exists $is_rail [lindex $pair 0]] && [dict exists $is_rail [lindex $pair 1]]} continue
+  if {![dict exists $pairs $pair]} { dict set pairs $pair 0.0 }
+  dict set pairs $pair [expr {[dict get $pairs $pair] + $value}]
+}
+if {$subcircuit eq ""} { fail "$netlist: no subcircuit" }
+if {!$closed} { fail "$netlist: $subcircuit has no .ends" }
+if {!$count} { fail "$netlist: no capacitors; extract with capacitance" }
+foreach net $nets {
+  if {![dict exists $seen [string tolower $net]]} { fail "$netlist: no net $net in $subcircuit" }
+}
+
+# SUBCIRCUIT
+# Pairs in the order of the nets as given
+set sorted {}
+foreach a $nets {
+  foreach b $nets {
+    set pair [lsort [string tolower [list $a $b]]]
+    if {[dict exists $pairs $pair] && [lsearch -exact $sorted $pair] < 0} { lappend sorted $pair }
+  }
+}
+
+set handle [open $outfile w]
+puts $handle "* Generated by scripts/slice_wires.tcl from $netlist; do not edit."
+set total 0.0
+foreach pair $sorted { set total [expr {$total + [dict get $pairs $pair]}] }
+puts $handle "* [llength $sorted] capacitors, [format %.2f [expr {$total * 1e15}]] fF in all"
+puts $handle ".subckt $name [join $nets]"
+set index 0
+foreach pair $sorted {
+  lassign $pair a b
+  set value [dict get $pairs $pair]
+  puts $handle "cwire[incr index] [dict get $kept $a] [dict get $kept $b] [format %.6g $value]"
+}
+puts $handle ".ends $name"
+close $handle
+puts "slice_wires: $name, [llength $sorted] capacitors, [format %.2f [expr {$total * 1e15}]] fF"
