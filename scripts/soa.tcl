@@ -3,7 +3,9 @@
 # TOP holds the device under test; every x-instance in it is flattened through the subcircuits
 # of TOP and NETLIST, kit standard cells included, and each kit transistor and diode gets the
 # limits of its type. The block leaves the least margin of all in soa_margin (device and pair in
-# soa_worst) and the least of each class in soa_margin_CLASS and soa_worst_CLASS.
+# soa_worst) and the least of each class in soa_margin_CLASS and soa_worst_CLASS. The array's
+# read transistors, the LVT NMOS of the gain cell and of the drawn slice, are a class of their
+# own, array_mr, so that a cell's worst pair shows beside the periphery's.
 
 proc fail {message} {
   puts stderr "soa: $message"
@@ -19,7 +21,10 @@ set limits {
 }
 
 # Classes in the order the block reports them
-set classes {thin_nmos thin_pmos thick_nmos thick_pmos well_diode cell_nmos cell_pmos}
+set classes {thin_nmos thin_pmos thick_nmos thick_pmos well_diode cell_nmos cell_pmos array_mr}
+
+# Subcircuits that hold the array's cells, schematic and drawn
+set array_cells {gain_cell column_slice}
 
 proc device_type {model} {
   switch -glob -- $model {
@@ -35,7 +40,8 @@ proc device_type {model} {
   return unknown
 }
 
-proc device_class {type in_cell} {
+proc device_class {type model in_cell in_array} {
+  if {$in_array && [string match sky130_fd_pr__nfet_01v8_lvt* $model]} { return array_mr }
   switch -- $type {
     diode { return well_diode }
     thin_n - thick_n { set kind nmos }
@@ -124,8 +130,8 @@ proc has_junctions {words} {
 
 set devices {}
 set cell_count 0
-proc flatten {body prefix mapping in_cell} {
-  global subcircuits devices cell_count
+proc flatten {body prefix mapping in_cell in_array} {
+  global subcircuits devices cell_count array_cells
   foreach words $body {
     set element [lindex $words 0]
     if {[string index $element 0] ne "x"} continue
@@ -150,7 +156,7 @@ proc flatten {body prefix mapping in_cell} {
       foreach port $ports node $nodes { dict set inner $port $node }
       if {$type eq "standard_cell"} { incr cell_count }
       flatten [dict get $subcircuits $model body] "$prefix$element." $inner \
-        [expr {$in_cell || $type eq "standard_cell"}]
+        [expr {$in_cell || $type eq "standard_cell"}] [expr {$in_array || $model in $array_cells}]
       continue
     }
     switch -- $type {
@@ -159,12 +165,12 @@ proc flatten {body prefix mapping in_cell} {
       passive {}
       diode {
         if {[llength $nodes] != 2} { fail "$prefix$element: [llength $nodes] nodes for diode $model" }
-        lappend devices [list $prefix$element $type [device_class $type $in_cell] $nodes]
+        lappend devices [list $prefix$element $type [device_class $type $model $in_cell $in_array] $nodes]
       }
       default {
         if {[llength $nodes] != 4} { fail "$prefix$element: [llength $nodes] nodes for transistor $model" }
         if {![has_junctions $words]} { fail "$prefix$element: $model without ad, as, pd and ps" }
-        lappend devices [list $prefix$element $type [device_class $type $in_cell] $nodes]
+        lappend devices [list $prefix$element $type [device_class $type $model $in_cell $in_array] $nodes]
       }
     }
   }
@@ -196,7 +202,7 @@ if {$argc < 3} { fail "usage: tclsh scripts/soa.tcl OUTFILE TOP NETLIST..." }
 set outfile [lindex $argv 0]
 set top_file [lindex $argv 1]
 foreach file [lrange $argv 2 end] { load_netlist $file }
-flatten [load_netlist $top_file] "" {} 0
+flatten [load_netlist $top_file] "" {} 0 0
 if {![llength $devices]} { fail "no devices under $top_file" }
 
 foreach device $devices {

@@ -2,7 +2,7 @@
 set test_name soa
 source [file join [file dirname [info script]] check.tcl]
 
-set classes {thin_nmos thin_pmos thick_nmos thick_pmos well_diode cell_nmos cell_pmos}
+set classes {thin_nmos thin_pmos thick_nmos thick_pmos well_diode cell_nmos cell_pmos array_mr}
 
 # Returns the exit status; the generator's output stays in generated
 proc generate {top args} {
@@ -38,7 +38,7 @@ proc near {result class expected pattern} {
 }
 
 check "every class generates" {[generate soa_top.spice soa_netlist.spice soa_cell.spice] == 0}
-check "both instances of the top flattened" {[string match "*10 devices, 32 checks, 1 kit cells*" $generated]}
+check "every instance of the top flattened" {[string match "*11 devices, 39 checks, 1 kit cells*" $generated]}
 set handle [open [file join $out soa.spice]]
 gets $handle first
 close $handle
@@ -53,14 +53,17 @@ check "thick PMOS drain forward 0.1 V" {[near $result thick_pmos 0.1 "xdut.xthic
 check "well diode 0.5 V" {[near $result well_diode 0.5 "xdut.xwell v(anode)-v(cathode)"]}
 check "kit cell NMOS drain-source 0.15 V" {[near $result cell_nmos 0.15 "xcell.x0 *"]}
 check "kit cell PMOS drain forward 0.1 V" {[near $result cell_pmos 0.1 "xcell.x1 v(xcell.a_27_47)-v(vdd)"]}
+check "array read transistor gate to drain 0.15 V" {[near $result array_mr 0.15 "xarray.xmr abs(v(rbl)-v(xarray.sn))"]}
 check "first class worst of all" {[near $result {} -0.05 "xdut.xthin_a *"]}
 
-# Values swapped: the second thin NMOS is its class's worst, a kit cell PMOS the worst of all
+# Values swapped: the second thin NMOS, an LVT NMOS outside the array, is its class's worst,
+# and the array's read transistor the worst of all
 set result [run soa_order_b.sp]
 check "second thin NMOS picked" {[near $result thin_nmos -0.05 "xdut.xthin_b abs(-v(g2))"]}
 check "floating cell node on its NMOS" {[near $result cell_nmos -0.43 "xcell.x0 *"]}
 check "floating cell node on its PMOS" {[near $result cell_pmos -0.48 "xcell.x1 v(xcell.a_27_47)-v(vdd)"]}
-check "last class worst of all" {[near $result {} -0.48 "xcell.x1 v(xcell.a_27_47)-v(vdd)"]}
+check "array read transistor overstressed" {[near $result array_mr -0.6 "xarray.xmr abs(v(rbl)-v(xarray.sn))"]}
+check "last class worst of all" {[near $result {} -0.6 "xarray.xmr abs(v(rbl)-v(xarray.sn))"]}
 
 check "kit cell with no netlist refused" {[generate soa_top.spice soa_netlist.spice] != 0
   && [string match "*no netlist for kit cell sky130_fd_sc_hd__buf_1*" $generated]}

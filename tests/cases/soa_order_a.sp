@@ -1,6 +1,7 @@
 device-limit check, every class, thin NMOS first device worst of all: margin -0.05 V
 * Expected: thin_nmos -0.05 xthin_a, thin_pmos 0.35, thick_nmos 0.5, thick_pmos 0.1 (drain forward),
 * well_diode 0.5, cell_nmos 0.15 x0, cell_pmos 0.1 x1 (drain forward)
+* array_mr 0.15 xmr (gate to drain 1.8 V)
 vg1 g1 0 2.0
 vg2 g2 0 1.9
 vg3 g3 0 -1.6
@@ -13,6 +14,9 @@ vcathode cathode 0 0
 va a 0 0.05
 vvdd vdd 0 1.8
 vy y 0 0
+vrbl rbl 0 1.7
+vrwl rwl 0 1.6
+vsn xarray.sn 0 -0.1
 vinner xcell.a_27_47 0 1.8
 .control
 tran 10p 1n
@@ -35,5 +39,7 @@ echo "soa_margin_cell_nmos_v = $&soa_margin_cell_nmos"
 echo "soa_worst_cell_nmos: $soa_worst_cell_nmos"
 echo "soa_margin_cell_pmos_v = $&soa_margin_cell_pmos"
 echo "soa_worst_cell_pmos: $soa_worst_cell_pmos"
+echo "soa_margin_array_mr_v = $&soa_margin_array_mr"
+echo "soa_worst_array_mr: $soa_worst_array_mr"
 .endc
 .end
