@@ -10,7 +10,7 @@ retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped h
 .include $ROOT/bench/slice.spice
 .include $ROOT/build/vectors/retention.spice
 * The extracted slice is flat: cell 5's storage node is xcell5_sn
-.save v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
+.save v(vdd) v(vneg) v(xmacro.xperiphery.vlow) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
 + v(xmacro.xcolumn0.xslice.xcell5_sn)
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)

@@ -30,6 +30,41 @@ check "bit 0 expected high, checked at the end of the read" {[regexp {meas tran 
 check "bit 1 expected low" {[regexp {meas tran level find v\(dout1\) at=129.8n\nif level gt threshold} $checks]}
 check "idle wordlines held to VNEG" {[regexp {let offset = v\(xmacro.wwl15\) - v\(vneg\)} $checks]}
 
+# WORDLINE EXCURSION
+# Every cycle checks each WWL against VLOW over its whole length, except the row it writes
+check "write cycle leaves its own row out" {![regexp {max excursion3 from=110n} $checks]}
+check "write cycle checks the other rows" {[regexp {meas tran peak max excursion2 from=110n to=119.8n} $checks]}
+check "read cycle checks the row it reads" {[regexp {meas tran peak max excursion3 from=120n to=129.8n} $checks]}
+check "excursion taken against VLOW" {[regexp {let excursion5 = abs\(v\(xmacro.wwl5\) - v\(xmacro.xperiphery.vlow\)\)} $checks]}
+check "written rows recorded" {[regexp {compose write_rows values 3\s} $checks]}
+
+# Known answers through ngspice: the written row's pulse and a VLOW bump that the wordlines
+# follow count nothing, and the larger excursion is the worst in either order
+proc run {deck} {
+  global cases out
+  file copy -force [file join $cases $deck] [file join $out $deck]
+  if {[catch {exec ngspice -b [file join $out $deck] 2>@1} log]} { return {} }
+  set result {}
+  foreach name {dout_errors wwl_errors wwl_excursion_v} {
+    if {[regexp -line "^$name = (\\S+)\$" $log -> value]} { dict set result $name $value }
+  }
+  if {[regexp -line {^wwl_excursion_worst: (.*)$} $log -> worst]} { dict set result worst $worst }
+  return $result
+}
+proc near {result name expected} {
+  return [expr {[dict exists $result $name] && [string is double -strict [dict get $result $name]]
+    && abs([dict get $result $name] - $expected) < 0.002}]
+}
+set result [run vectors_excursion_a.sp]
+check "read cycle's dip is the worst excursion" {[near $result wwl_excursion_v 0.12]
+  && [dict exists $result worst] && [string equal -nocase [dict get $result worst] "WWL5 in the cycle at 120n"]}
+check "two wordlines counted, none at the cycles' ends" {[near $result wwl_errors 2]}
+check "DOUT right" {[near $result dout_errors 0]}
+set result [run vectors_excursion_b.sp]
+check "closing idle's rise is the worst in the other order" {[near $result wwl_excursion_v 0.12]
+  && [dict exists $result worst] && [string equal -nocase [dict get $result worst] "WWL7 in the cycle at 130n"]}
+check "written row counted in the read cycle" {[near $result wwl_errors 3]}
+
 # TEST MODE RAIL
 # TM changes half a cycle before the cycle that carries it and VLOW takes up to two cycles
 # to follow, so a wordline is held to its rail only where TM was steady for the cycles before

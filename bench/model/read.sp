@@ -14,7 +14,7 @@ model read: sense threshold, written levels and access time, periphery and drawn
 * Storage nodes of the rows read for the threshold, from the model bench
 $LEVELS
 
-.save v(clk) v(vdd) v(vneg) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
+.save v(clk) v(vdd) v(vneg) v(xmacro.xperiphery.vlow) v(dout0) v(xmacro.sae) v(xmacro.xcolumn0.xslice.rbl) v(xmacro.xcolumn0.xslice.ref)
 + v(xmacro.xcolumn0.xslice.xcell0_sn) v(xmacro.xcolumn0.xslice.xcell1_sn) v(xmacro.xcolumn0.xslice.xcell2_sn)
 + v(xmacro.xcolumn0.xslice.xcell3_sn) v(xmacro.xcolumn0.xslice.xcell4_sn) v(xmacro.xcolumn0.xslice.xcell5_sn)
 + v(xmacro.xcolumn0.xslice.xcell6_sn) v(xmacro.xcolumn0.xslice.xcell7_sn) v(xmacro.xcolumn0.xslice.xcell8_sn)
