@@ -47,6 +47,10 @@ end
 * 3 mV. VNEG counts normal-mode writes only: in test mode WWL falls onto ground.
 let entry = tm_changes[0]
 let leave = tm_changes[1]
+* Allowance: a tenth of the hold bias, VNEG at the first write
+let first_write = write_edges[0]
+meas tran hold_bias find v(vneg) at=$&first_write
+let vneg_allowance = abs(hold_bias) / 10
 let times = time
 let vddh_dip = 0
 let vneg_bump = 0
@@ -87,15 +91,15 @@ end
 
 * VREF AT THE END OF SAMPLING
 * Each column's reference as PRE_b passes half VDD in a read and its sampling switch opens,
-* and the VREF net itself, against VREF at the first read edge, settled through the writes
-* before it. The column's own switch injection is the reference's step from the VREF net,
-* less its twin's step on RBL from VDD.
-let at_first_read = read_edges[0]
-meas tran vref_settled find v(vref) at=$&at_first_read
+* and the VREF net itself, against the host's own level: VDD at the pin less the 0.2 V step,
+* at that instant. The column's own switch injection is the reference's step from the VREF
+* net, less its twin's step on RBL from VDD.
+let vref_step = 0.2
 let vref_error = 0
 let vref_net_error = 0
 let injection_mismatch = 0
 set vref_worst = "none"
+set vref_net_worst = "none"
 let index = 0
 while index lt length(read_edges)
   let edge = read_edges[index]
@@ -104,14 +108,16 @@ while index lt length(read_edges)
   meas tran t_open when v(xmacro.pre_b)=$&half rise=1 from=$&edge to=$&window
   meas tran vref_open find v(vref) at=$&t_open
   meas tran vdd_open find v(vdd) at=$&t_open
-  if abs(vref_open - vref_settled) gt vref_net_error
-    let vref_net_error = abs(vref_open - vref_settled)
+  let host_level = vdd_open - vref_step
+  if abs(vref_open - host_level) gt vref_net_error
+    let vref_net_error = abs(vref_open - host_level)
+    set vref_net_worst = "read at $&edge"
   end
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran reference find v(xmacro.xcolumn{$column}.xslice.ref) at=$&t_open
     meas tran bitline find v(xmacro.xcolumn{$column}.xslice.rbl) at=$&t_open
-    if abs(reference - vref_settled) gt vref_error
-      let vref_error = abs(reference - vref_settled)
+    if abs(reference - host_level) gt vref_error
+      let vref_error = abs(reference - host_level)
       set vref_worst = "column $column, read at $&edge"
     end
     let mismatch = abs(reference - vref_open - bitline + vdd_open)
@@ -120,6 +126,39 @@ while index lt length(read_edges)
     end
   end
   let index = index + 1
+end
+
+* ARRAY
+* Over every cell from its row's first write: the least storage node, which a stored 0 sets,
+* and MR's largest gate-to-drain voltage against its column's RBL
+let sn_least = 10
+set sn_least_cell = "none"
+let mr_gate_drain = 0
+set mr_gate_drain_cell = "none"
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let start = t_stop
+  let index = 0
+  while index lt length(write_edges)
+    if write_rows[index] eq $row and write_edges[index] lt start
+      let start = write_edges[index]
+    end
+    let index = index + 1
+  end
+  if start lt t_stop
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran low min v(xmacro.xcolumn{$column}.xslice.xcell{$row}_sn) from=$&start to=$&t_stop
+      if low lt sn_least
+        let sn_least = low
+        set sn_least_cell = "column $column row $row"
+      end
+      let stress = abs(v(xmacro.xcolumn{$column}.xslice.rbl) - v(xmacro.xcolumn{$column}.xslice.xcell{$row}_sn))
+      meas tran high max stress from=$&start to=$&t_stop
+      if high gt mr_gate_drain
+        let mr_gate_drain = high
+        set mr_gate_drain_cell = "column $column row $row"
+      end
+    end
+  end
 end
 
 * VNEG AND VDDH CURRENTS
@@ -138,9 +177,11 @@ let errors = dout_errors + wwl_errors + overlap_steps + strobe_errors
 let vdd_step_mv = vdd_step * 1e3
 let vddh_dip_mv = vddh_dip * 1e3
 let vneg_bump_mv = vneg_bump * 1e3
+let vneg_allowance_mv = vneg_allowance * 1e3
 let vneg_settle_ns = vneg_settle * 1e9
 let vlow_bump_mv = vlow_bump * 1e3
 let vref_error_mv = vref_error * 1e3
+let wwl_excursion_mv = wwl_excursion * 1e3
 let vref_net_error_mv = vref_net_error * 1e3
 let injection_mismatch_mv = injection_mismatch * 1e3
 let vneg_current_ua = ivneg * 1e6
@@ -171,15 +212,25 @@ echo "soa_worst_cell_nmos: $soa_worst_cell_nmos"
 echo "soa_margin_cell_nmos_v = $&soa_margin_cell_nmos"
 echo "soa_worst_cell_pmos: $soa_worst_cell_pmos"
 echo "soa_margin_cell_pmos_v = $&soa_margin_cell_pmos"
+echo "soa_worst_array_mr: $soa_worst_array_mr"
+echo "soa_margin_array_mr_v = $&soa_margin_array_mr"
+echo "sn_least_cell: $sn_least_cell"
+echo "sn_least_v = $&sn_least"
+echo "mr_gate_drain_cell: $mr_gate_drain_cell"
+echo "mr_gate_drain_v = $&mr_gate_drain"
+echo "wwl_excursion_worst: $wwl_excursion_worst"
+echo "wwl_excursion_mv = $&wwl_excursion_mv"
 echo "vdd_peak_v = $&vdd_peak"
 echo "vdd_step_mv = $&vdd_step_mv"
 echo "vddh_dip_mv = $&vddh_dip_mv"
 echo "vneg_worst: $vneg_worst"
 echo "vneg_bump_mv = $&vneg_bump_mv"
+echo "vneg_allowance_mv = $&vneg_allowance_mv"
 echo "vneg_settle_ns = $&vneg_settle_ns"
 echo "vlow_bump_mv = $&vlow_bump_mv"
 echo "vref_worst: $vref_worst"
 echo "vref_error_mv = $&vref_error_mv"
+echo "vref_net_worst: $vref_net_worst"
 echo "vref_net_error_mv = $&vref_net_error_mv"
 echo "injection_mismatch_mv = $&injection_mismatch_mv"
 echo "vneg_current_ua = $&vneg_current_ua"

@@ -9,7 +9,7 @@ Rgrid host_decap VDD 1
 XCvdd VDD 0 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 m=1
 Vvneg vneg_host 0 {vneg}
 Rvneg vneg_host VNEG 100
-XCvneg VNEG 0 sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 m=1
+XCvneg VNEG 0 sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
 
 * VREF NETWORK
 Vvref vref_host 0 {vdd-0.2}

@@ -105,7 +105,7 @@ xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 * VDDH: wordline dip 0.53 mV at ss with this 0.2 pF and with 2 pF, budget 20 mV
 xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * VNEG: write bump 19.4 mV at fs with this 36 um square, 20.4 mV with 32 um, budget 20 mV
-xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56
 * VREF: 16 sampling switches opening at once step VREF, 9.8 mV at ff with this 80 um square,
 * 11.1 mV with 75 um, budget 10 mV
 xdecouple_vref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80
