@@ -38,12 +38,12 @@ ss corner has about 11 % more and ff about 11 % less.
      - 0.53 mV (0.53 mV with 2 pF)
      - function, ss, run 12
    * - VNEG
-     - 36 x 36
-     - 2.61
-     - 1,296
+     - 56 x 56
+     - 6.31
+     - 3,136
      - write bump under a tenth of the hold bias, 20 mV at -0.2 V
-     - 19.4 mV (20.4 mV with 32 um)
-     - function, fs, run 10
+     - 18.9 mV (19.6 mV with 52 um), extracted slice
+     - function, fs, On the extracted slice
    * - VREF
      - 80 x 80
      - 12.85
@@ -53,15 +53,16 @@ ss corner has about 11 % more and ff about 11 % less.
      - function, ff, run 6
    * - Total
      -
-     - 19.75
-     - 9,821
+     - 23.45
+     - 11,661
      -
      -
      -
 
 The plan's values (VDD 4 pF as sized before, VDDH 2 pF, VNEG 2 pF, VREF 10 pF) took
-9,114 um2. VDDH gives up 924 um2, and VNEG and VREF take 272 and 1,359 um2 more. The run
-numbers are those of the table of runs below.
+9,114 um2. VDDH gives up 924 um2, and VNEG and VREF take 2,112 and 1,359 um2 more. The run
+numbers are those of the table of runs below, which sized VNEG at 36 um on the schematic
+slice.
 
 Criteria
 --------
@@ -323,7 +324,7 @@ What the runs show
 Copies in other benches
 -----------------------
 
-The offset bench carries its own VDD, VNEG and VREF capacitors, now 45, 36 and 80 um. Its
+The offset bench carries its own VDD, VNEG and VREF capacitors, now 45, 56 and 80 um. Its
 VDD copy was 31.5 um, the plan's 2 pF, and follows the 4 pF of the macro now. We ran it
 once at tt with two mismatch samples (offset -11.1 and +9.3 mV). The 30-sample
 sense_offset row has not been rerun with these copies. The slice benches take the
@@ -334,8 +335,81 @@ On the extracted slice
 ----------------------
 
 The sizing runs above were on the schematic slice. In the CI run of fac9487, with the
-extracted slice, the VNEG bump is 21.1 mV at tt, 22.9 mV at fs and 20.3 mV at sf, over the
-20 mV criterion at VNEG -0.2 V. The drawn wordlines carry more wire than the estimate. VNEG
-has not been sized again, and the pending list says so. The other three still meet their
-criteria there: VDD step 8.9 to 12.1 mV, VDDH dip 0.65 to 1.40 mV, VREF net error 4.5 to
-9.5 mV.
+extracted slice, the VNEG bump was 21.1 mV at tt, 22.9 mV at fs and 20.3 mV at sf with
+36 um, over the 20 mV criterion at VNEG -0.2 V: the drawn wordlines carry more wire than
+the estimate. We widened the VNEG square to 56 um (6.31 pF, 3,136 um2). The whole plate
+area is now 11,661 um2.
+
+Each run is ``signoff sim signoff/phegainram.toml function --corner C``, extracted slice,
+two runs at a time beside other work on the machine (2026-12-23). The 56 um runs are on
+commit 0066edb, the 52 um runs on the same tree before it. The allowance is a tenth of
+VNEG at the first write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VNEG (V)
+     - Square (um)
+     - VNEG bump (mV)
+     - Allowance (mV)
+     - VNEG settling (ns)
+     - VLOW bump (mV)
+   * - tt
+     - -0.2
+     - 52
+     - 17.9
+     - 20.0
+     - 4.45
+     - 76.3
+   * - fs
+     - -0.2
+     - 52
+     - 19.6
+     - 20.0
+     - 4.50
+     - 81.0
+   * - tt
+     - -0.2
+     - 56
+     - 17.1
+     - 20.0
+     - 4.81
+     - 75.8
+   * - ss
+     - -0.2
+     - 56
+     - 15.3
+     - 20.0
+     - 4.87
+     - 67.0
+   * - ff
+     - -0.4
+     - 56
+     - 21.2
+     - 40.0
+     - 4.26
+     - 95.1
+   * - fs
+     - -0.2
+     - 56
+     - 18.9
+     - 20.0
+     - 4.89
+     - 80.6
+   * - sf
+     - -0.4
+     - 56
+     - 17.4
+     - 40.0
+     - 4.78
+     - 78.9
+
+- The bump falls about 1 mV for each pF at fs, slower than on the schematic slice.
+- Settling to 3 mV grows with the square and takes up to 4.89 ns of the 5 ns before the
+  next clock edge, at fs. A larger square would break that criterion before it buys much
+  bump, so a further cut has to come from the wordline's falling edge.
+- The other three criteria on the same runs: VDD step 8.6 to 12.0 mV, VDDH dip 0.75 to
+  1.41 mV. The VREF net error is 5.9 to 12.5 mV, worst at ff in the read right after
+  sixteen WBLs rise, which the function pattern now holds: over the 10 mV budget, and in
+  the pending list.

@@ -104,7 +104,8 @@ cwire_rwl15 RWL15 VSS 6f
 xdecouple_vdd VDD VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 * VDDH: wordline dip 0.53 mV at ss with this 0.2 pF and with 2 pF, budget 20 mV
 xdecouple_vddh VDDH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* VNEG: write bump 19.4 mV at fs with this 36 um square, 20.4 mV with 32 um, budget 20 mV
+* VNEG: write bump 18.9 mV at fs with this 56 um square, 19.6 mV with 52 um, budget 20 mV.
+* Settling to 3 mV takes 4.9 ns of the 5 ns before the next edge, and grows with the square
 xdecouple_vneg VNEG VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56
 * VREF: 16 sampling switches opening at once step VREF, 9.8 mV at ff with this 80 um square,
 * 11.1 mV with 75 um, budget 10 mV
