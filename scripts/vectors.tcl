@@ -190,7 +190,7 @@ proc write_checks {file} {
   puts $handle "let dout_errors = 0\nlet wwl_errors = 0"
   # WORDLINE EXCURSION
   # Each idle WWL against VLOW, the rail its driver holds it to, over the whole of every cycle
-  # that does not write its row
+  # that does not write its row and has TM steady
   puts $handle "let wwl_excursion = 0\nset wwl_excursion_worst = \"none\""
   for {set row 0} {$row < 16} {incr row} {
     puts $handle "let excursion$row = abs(v(xmacro.wwl$row) - v(xmacro.xperiphery.vlow))"
@@ -250,7 +250,9 @@ proc write_checks {file} {
         puts $handle "if level lt -0.05 or high gt 0.05\n  let wwl_errors = wwl_errors + 1\n  echo \"WWL$row outside the rails at $at\"\nend"
       }
     }
-    for {set row 0} {$row < 16} {incr row} {
+    # While VLOW moves to its new rail the wordlines follow it through their drivers, so the
+    # excursion counts only where TM is steady
+    for {set row 0} {$row < 16 && [llength $states] == 1} {incr row} {
       if {[dict get $cycle kind] eq "write" && [dict get $cycle row] == $row} continue
       puts $handle "meas tran peak max excursion$row from=[ns $time]n to=$at"
       puts $handle "if peak gt wwl_excursion\n  let wwl_excursion = peak"

@@ -77,6 +77,9 @@ check "first idle after TM rises lies between the rails" {[regexp {if level lt -
 check "second idle in test mode held to ground" {[regexp {let offset = v\(xmacro.wwl0\) - 0\n} [lindex $blocks 1]]}
 check "read before leaving test mode lies between the rails" {[regexp {if level lt -0.05 or high gt 0.05} [lindex $blocks 2]]}
 check "second idle after leaving held to VNEG" {[regexp {let offset = v\(xmacro.wwl0\) - v\(vneg\)} [lindex $blocks 4]]}
+check "no excursion while VLOW moves after TM rises" {![regexp {max excursion} [lindex $blocks 0]]}
+check "excursion against VLOW in test mode's steady idle" {[regexp {max excursion0 } [lindex $blocks 1]]}
+check "excursion in the steady idle after leaving" {[regexp {max excursion0 } [lindex $blocks 4]]}
 check "only the read counts a strobe" {[regexp {compose cycle_reads values 0 0 1 0 0 0\s} $checks]}
 check "TM rise and fall half a cycle before their first cycles" {[regexp {compose tm_changes values 95e-9 125e-9\s} $checks]}
 check "read one idle cycle after TM refused" {[generate vectors_short_setup.pattern] != 0}
