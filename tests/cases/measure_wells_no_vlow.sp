@@ -1,0 +1,18 @@
+well junction margins with no VLOW in the deck
+* Expected: a failed run
+* Otherwise as measure_wells_vneg.sp
+vvdd vdd 0 PWL(0 0 10n 0 20n 1.8)
+vvneg vneg 0 PWL(0 0 11n 0 12n 0.48 13n -0.2)
+.control
+tran 0.1n 30n
+let soa_margin = 0.5
+set soa_worst = "a device"
+.endc
+.include $ROOT/bench/well_junctions.spice
+.control
+echo "soa_margin_well_v = $&soa_margin_well"
+echo "soa_worst_well: $soa_worst_well"
+echo "soa_margin_v = $&soa_margin"
+echo "soa_worst: $soa_worst"
+.endc
+.end

@@ -1,0 +1,177 @@
+# Known answers of the benches' in-deck measurements, run by ngspice on driven probes.
+set test_name measure
+source [file join [file dirname [info script]] check.tcl]
+
+# Sign-off's start-up file, without which ngspice reads the decks differently
+set handle [open [file join $out .spiceinit] w]
+puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $handle
+
+# A run fails on an ngspice error or a failed measure, as a bench run does in sign-off
+proc run {deck} {
+  global root cases out
+  set here [pwd]
+  cd $out
+  set status [catch {exec env ROOT=$root ngspice -b [file join $cases $deck] 2>@1} log]
+  cd $here
+  set result [dict create failed [expr {$status || [regexp -nocase -line {^\s*(pp)?error\M|failed!$} $log]}]]
+  foreach {line name value} [regexp -all -inline -line {^([a-z_0-9]+) = (.*)$} $log] {
+    dict set result $name $value
+  }
+  foreach {line name text} [regexp -all -inline -line {^([a-z_0-9]+): (.*)$} $log] {
+    dict set result $name $text
+  }
+  return $result
+}
+
+proc near {result name expected tolerance} {
+  if {[dict get $result failed] || ![dict exists $result $name]} { return 0 }
+  set value [dict get $result $name]
+  return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+proc says {result name text} {
+  return [expr {![dict get $result failed] && [dict exists $result $name]
+    && [string equal -nocase [dict get $result $name] $text]}]
+}
+
+# A failed run, or one that prints no number under the name
+proc refused {result name} {
+  return [expr {[dict get $result failed] || ![dict exists $result $name]
+    || ![string is double -strict [dict get $result $name]]}]
+}
+
+# ACCESS
+set result [run measure_access_rise.sp]
+check "access: rising read's slowest bit" {[near $result t_access_ns 3.0 0.01]}
+set result [run measure_access_fall.sp]
+check "access: falling read's slowest bit" {[near $result t_access_ns 3.2 0.01]}
+set result [run measure_access_stuck.sp]
+check "access: bit that never falls refused" {[refused $result t_access_ns]}
+
+# POWER
+set result [run measure_power.sp]
+check "power: VDD over the accesses" {[near $result power_vdd_mw 1.0125 0.001]}
+check "power: VDDH over the accesses" {[near $result power_vddh_mw 0.495 0.001]}
+check "power: sum" {[near $result power_mw 1.5075 0.002]}
+check "power: VNEG current out of the pin" {[near $result vneg_current_ua 2.0 0.01]}
+check "power: static over the clock stop" {[near $result static_uw 123 0.5]}
+set result [run measure_power_no_vddh.sp]
+check "power: missing VDDH supply refused" {[refused $result power_mw]}
+
+# TEST MODE
+set result [run measure_testmode.sp]
+check "testmode: normal-mode rate" {[near $result rate_normal_mv_per_ms 0.5 0.005]}
+check "testmode: test-mode rate" {[near $result rate_test_mv_per_ms 10 0.05]}
+check "testmode: ratio" {[near $result droop_ratio 20 0.2]}
+check "testmode: VLOW in test mode" {[near $result vlow_test_v 0.012 0.0001]}
+check "testmode: gmin rate" {[near $result gmin_rate_mv_per_ms 8.29e-5 0.01e-5]}
+set result [run measure_testmode_flat.sp]
+check "testmode: flat normal hold gives no ratio" {![dict get $result failed] && [near $result rate_normal_mv_per_ms 0 1e-6]
+  && ![dict exists $result droop_ratio]}
+set result [run measure_testmode_no_cell.sp]
+check "testmode: missing storage node refused" {[refused $result rate_normal_mv_per_ms]}
+
+# RETENTION
+set result [run measure_retention_a.sp]
+check "retention: 1's separation, second read worst" {[near $result separation_one_mv 250 0.1]}
+check "retention: 0's separation, first read worst" {[near $result separation_zero_mv 120 0.1]}
+check "retention: the 0 sets the separation" {[near $result separation_mv 120 0.1]}
+check "retention: 1's start" {[near $result sn_one_start_v 1.75 0.0001]}
+check "retention: 1's droop" {[near $result sn_droop_one_mv 15 0.01]}
+check "retention: 0's rise" {[near $result sn_rise_zero_mv 19 0.01]}
+check "retention: droop current" {[near $result droop_current_one_fa 1.5e6 1e3]}
+check "retention: gmin current" {[near $result gmin_current_one_fa 0.175 0.0001]}
+set result [run measure_retention_b.sp]
+check "retention: 1's separation, first read worst" {[near $result separation_one_mv 140 0.1]}
+check "retention: 0's separation, second read worst" {[near $result separation_zero_mv 180 0.1]}
+check "retention: the 1 sets the separation" {[near $result separation_mv 140 0.1]}
+set result [run measure_retention_missing_pulse.sp]
+check "retention: missing strobe refused" {[refused $result separation_mv]}
+set result [run measure_retention_no_zero.sp]
+check "retention: no read of a 0 gives no separation" {[refused $result separation_mv]}
+
+# OFFSET
+set result [run measure_offset_below.sp]
+check "offset: negative threshold found" {[near $result offset_mv -12.1875 0.05]}
+check "offset: every read captured" {[near $result uncaptured_reads 0 0]}
+set result [run measure_offset_above.sp]
+check "offset: positive threshold found" {[near $result offset_mv 7.8125 0.05]}
+check "offset: reads of 1 not captured" {[near $result uncaptured_reads 3 0]}
+check "offset: largest uncaptured input" {[near $result uncaptured_input_mv 7.5 0.05]}
+set result [run measure_offset_beyond.sp]
+check "offset: one value in every read gives no offset" {![dict get $result failed] && ![dict exists $result offset_mv]}
+set result [run measure_offset_missing_pulse.sp]
+check "offset: missing strobe refused" {[refused $result offset_mv]}
+
+# FUNCTION
+set result [run measure_function_a.sp]
+check "function: VDD peak" {[near $result vdd_peak_v 1.83 0.0001]}
+check "function: VDD step, first read worst" {[near $result vdd_step_mv 12 0.05]}
+check "function: VDDH dip in the test-mode write" {[near $result vddh_dip_mv 55 0.05]}
+check "function: VNEG bump, second write worst" {[near $result vneg_bump_mv 22 0.05]
+  && [dict exists $result vneg_worst] && [regexp {^write at (\S+)$} [dict get $result vneg_worst] -> time]
+  && abs($time - 80e-9) < 1e-12}
+check "function: VNEG allowance" {[near $result vneg_allowance_mv 20 0.01]}
+check "function: VNEG settling, last write worst" {[near $result vneg_settle_ns 2.45 0.06]}
+check "function: VLOW bump, last write worst" {[near $result vlow_bump_mv 35 0.05]}
+check "function: VREF error, later read worst" {[near $result vref_error_mv 9.5 0.01]
+  && [says $result vref_worst "column 3, read at 1.2e-07"]}
+check "function: VREF net error" {[near $result vref_net_error_mv 6.5 0.01] && [says $result vref_net_worst "read at 1.2e-07"]}
+check "function: injection mismatch" {[near $result injection_mismatch_mv 8 0.01]}
+check "function: least storage node, later cell worst" {[near $result sn_least_v -0.093 0.0001]
+  && [says $result sn_least_cell "column 10 row 9"]}
+check "function: MR gate to drain, later cell worst" {[near $result mr_gate_drain_v 1.93 0.0001]
+  && [says $result mr_gate_drain_cell "column 12 row 2"]}
+check "function: VNEG current" {[near $result vneg_current_ua 2 0.01]}
+check "function: VDDH current" {[near $result vddh_current_ua 5 0.01]}
+check "function: test-mode entry charges" {[near $result vneg_entry_pc 0.54 0.005] && [near $result vddh_entry_pc 0.7 0.005]}
+check "function: test-mode exit charges" {[near $result vneg_exit_pc 0.34 0.005] && [near $result vddh_exit_pc 0.3 0.005]}
+set result [run measure_function_b.sp]
+check "function: VDD peak after the reads" {[near $result vdd_peak_v 1.84 0.0001]}
+check "function: VDD step, last read worst" {[near $result vdd_step_mv 11 0.05]}
+check "function: VDDH dip, first write worst" {[near $result vddh_dip_mv 60 0.05]}
+check "function: VNEG bump, last write worst" {[near $result vneg_bump_mv 28 0.05]
+  && [dict exists $result vneg_worst] && [regexp {^write at (\S+)$} [dict get $result vneg_worst] -> time]
+  && abs($time - 140e-9) < 1e-12}
+check "function: VNEG allowance at -0.35 V" {[near $result vneg_allowance_mv 35 0.01]}
+check "function: VNEG settling, first write worst" {[near $result vneg_settle_ns 2.95 0.06]}
+check "function: VLOW bump, first write worst" {[near $result vlow_bump_mv 40 0.05]}
+check "function: VREF error, earlier read worst" {[near $result vref_error_mv 11 0.01]
+  && [says $result vref_worst "column 10, read at 1e-07"]}
+check "function: VREF net error, first read worst" {[near $result vref_net_error_mv 7 0.01] && [says $result vref_net_worst "read at 9e-08"]}
+check "function: injection mismatch, last read worst" {[near $result injection_mismatch_mv 12 0.01]}
+check "function: least storage node, earlier cell worst" {[near $result sn_least_v -0.12 0.0001]
+  && [says $result sn_least_cell "column 3 row 0"]}
+check "function: MR gate to drain, earlier cell worst" {[near $result mr_gate_drain_v 1.92 0.0001]
+  && [says $result mr_gate_drain_cell "column 3 row 0"]}
+set result [run measure_function_no_release.sp]
+check "function: read without a precharge release refused" {[refused $result vdd_step_mv]}
+
+# STROBES AND VLOW SWITCH OVERLAP
+set result [run measure_strobes_a.sp]
+check "strobes: one a read" {[near $result strobe_errors 0 0]}
+check "overlap: steps where both switches conduct" {[near $result overlap_steps 10 0]}
+check "overlap: smaller current, VSS switch's" {[near $result overlap_peak_ua 3 0.001]}
+set result [run measure_strobes_b.sp]
+check "strobes: twice, missing and idle counted" {[near $result strobe_errors 3 0]}
+check "overlap: two nanoseconds" {[near $result overlap_steps 20 0]}
+check "overlap: smaller current, VNEG switch's" {[near $result overlap_peak_ua 3 0.001]}
+set result [run measure_strobes_no_switch.sp]
+check "overlap: missing switches refused" {[refused $result overlap_steps]}
+
+# WELL JUNCTIONS
+set result [run measure_wells_vneg.sp]
+check "wells: VNEG p-well worst" {[near $result soa_margin_well_v -0.12 0.0001]
+  && [says $result soa_worst_well "VNEG p-well to deep n-well"]}
+check "wells: well sets the least margin" {[near $result soa_margin_v -0.12 0.0001]
+  && [says $result soa_worst "VNEG p-well to deep n-well"]}
+set result [run measure_wells_vlow.sp]
+check "wells: VLOW p-well worst" {[near $result soa_margin_well_v -0.15 0.0001]
+  && [says $result soa_worst_well "VLOW p-well to deep n-well"]}
+check "wells: worse device keeps the least margin" {[near $result soa_margin_v -0.3 0.0001]
+  && [says $result soa_worst "a device"]}
+set result [run measure_wells_no_vlow.sp]
+check "wells: missing VLOW refused" {[refused $result soa_margin_well_v]}
+
+finish

@@ -168,7 +168,7 @@ last line is `SIGNOFF PASS` is signed off. Rows not met yet are listed in `signo
 | rtl/ | the self-test sequencer, SystemVerilog |
 | flow/ | the sequencer's stock-flow settings and constraints |
 | spice/ | the periphery, the column and the macro, hand-written SPICE |
-| bench/ | ngspice benches, the host harness they share, the macro and slice tops, the model bench's decks and Icarus benches (bench/model/), the sequencer's Icarus benches (bench/selftest/) and the datasheet's decks |
+| bench/ | ngspice benches, the host harness they share, the macro and slice tops, the benches' measurements (bench/measure/, each tested on driven probes by tests/measure_test.tcl), the model bench's decks and Icarus benches (bench/model/), the sequencer's Icarus benches (bench/selftest/) and the datasheet's decks |
 | model/ | the timed real-number SystemVerilog model (Timed real-number model) |
 | layout/ | the column slice's Magic script |
 | scripts/ | Tcl: bench vectors, device-limit checks, tests, characterisation, datasheet plots; the layout plot in Python for KLayout |
