@@ -30,7 +30,8 @@ puts $handle "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck"
 close $handle
 
 # SIMULATION
-# Any ngspice error or aborted analysis fails the bench, as it voids a signoff run.
+# Any ngspice error or aborted analysis fails the bench, as it voids a signoff run. ROOT goes
+# into ngspice's environment too, which fills it into the includes of included files.
 proc simulate {deck {name ""} {more {}}} {
     global root run_dir env
     if {$name eq ""} {
@@ -46,7 +47,7 @@ proc simulate {deck {name ""} {more {}}} {
     set handle [open $deck_path w]
     puts -nonewline $handle $text
     close $handle
-    if {[catch {exec sh -c "cd '$run_dir' && timeout 1500 ngspice -b '$deck_path' > '$log_path' 2>&1"}]} {
+    if {[catch {exec env ROOT=$root sh -c "cd '$run_dir' && timeout 1500 ngspice -b '$deck_path' > '$log_path' 2>&1"}]} {
         fail "ngspice failed on $name, see $log_path"
     }
     set handle [open $log_path]
