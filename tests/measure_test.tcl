@@ -21,6 +21,9 @@ proc run {deck} {
   foreach {line name text} [regexp -all -inline -line {^([a-z_0-9]+): (.*)$} $log] {
     dict set result $name $text
   }
+  foreach kind {read trace} {
+    dict set result $kind [lmap line [regexp -all -inline -line "^$kind \\S.*\$" $log] {lrange $line 1 end}]
+  }
   return $result
 }
 
@@ -33,6 +36,17 @@ proc near {result name expected tolerance} {
 proc says {result name text} {
   return [expr {![dict get $result failed] && [dict exists $result $name]
     && [string equal -nocase [dict get $result $name] $text]}]
+}
+
+# Numbers of a record line, each within the tolerance
+proc record {result kind index expected tolerance} {
+  if {[dict get $result failed]} { return 0 }
+  set values [lindex [dict get $result $kind] $index]
+  if {[llength $values] != [llength $expected]} { return 0 }
+  foreach value $values wanted $expected {
+    if {![string is double -strict $value] || abs($value - $wanted) > $tolerance} { return 0 }
+  }
+  return 1
 }
 
 # A failed run, or one that prints no number under the name
@@ -159,6 +173,31 @@ check "overlap: two nanoseconds" {[near $result overlap_steps 20 0]}
 check "overlap: smaller current, VNEG switch's" {[near $result overlap_peak_ua 3 0.001]}
 set result [run measure_strobes_no_switch.sp]
 check "overlap: missing switches refused" {[refused $result overlap_steps]}
+
+# MODEL BENCH
+set result [run measure_model_read.sp]
+check "model read: three records" {[llength [dict get $result read]] == 3}
+check "model read: row 2, a 1 with margin" {[record $result read 0 {2 0.9 0.25 1.8} 1e-6]}
+check "model read: row 7, RBL above the reference" {[record $result read 1 {7 0.3 -0.05 0} 1e-6]}
+check "model read: row 7 rewritten" {[record $result read 2 {7 1.2 0.4 1.8} 1e-6]}
+check "model read: access of a fall" {[near $result access_fall_ns 2.3 0.01]}
+check "model read: access of a rise" {[near $result access_rise_ns 2.6 0.01]}
+set result [run measure_model_read_stuck.sp]
+check "model read: DOUT that never falls refused" {[refused $result access_fall_ns]}
+set result [run measure_model_hold.sp]
+check "model hold: row 5" {[near $result row5_a_start_v 1.7 1e-6] && [near $result row5_a_change_mv -12 0.001]
+  && [near $result row5_b_start_v 1.75 1e-6] && [near $result row5_b_change_mv -5 0.001]}
+check "model hold: row 6" {[near $result row6_a_start_v 0.02 1e-6] && [near $result row6_a_change_mv 15 0.001]
+  && [near $result row6_b_start_v 0.01 1e-6] && [near $result row6_b_change_mv 20 0.001]}
+check "model hold: row 9" {[near $result row9_a_start_v 1.7 1e-6] && [near $result row9_a_change_mv -100 0.001]
+  && [near $result row9_b_start_v 1.72 1e-6] && [near $result row9_b_change_mv -70 0.001]}
+check "model hold: row 10" {[near $result row10_a_start_v 0 1e-6] && [near $result row10_a_change_mv 50 0.001]
+  && [near $result row10_b_start_v 0 1e-6] && [near $result row10_b_change_mv 80 0.001]}
+check "model hold: 21 traces" {[llength [dict get $result trace]] == 21}
+check "model hold: traces at 0, 0.5 and 1 ms" {[record $result trace 0 {0 1.7 0.01} 1e-6]
+  && [record $result trace 10 {0.5 1.694 0.02} 1e-6] && [record $result trace 20 {1 1.688 0.03} 1e-6]}
+set result [run measure_model_hold_no_row.sp]
+check "model hold: missing row refused" {[refused $result row10_a_change_mv]}
 
 # WELL JUNCTIONS
 set result [run measure_wells_vneg.sp]
