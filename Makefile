@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 PATTERNS := $(filter-out tests/cases/vectors_%,$(wildcard tests/cases/*.pattern))
 VECTORS := $(patsubst tests/cases/%.pattern,build/vectors/%.spice,$(PATTERNS))
 MACRO := spice/periphery.spice spice/column.spice spice/phegainram.spice
-KIT_CELLS := $(patsubst %,sky130_fd_sc_hd__%,buf_2 clkbuf_8 dfxtp_1 dlclkp_2 inv_1 or2b_1)
+KIT_CELLS := sky130_fd_sc_hd__buf_2
 EXTRACTED := $(patsubst %,build/extracted/%.spice,$(KIT_CELLS))
 # The device-limit checks read the slice as the benches simulate it, extracted
 SLICE := build/extracted/column_slice.spice
@@ -21,7 +21,7 @@ CHECKED := $(filter-out build/column_slice.spice,$(NETLISTS)) $(SLICE) $(EXTRACT
 
 all: netlists layout benches
 
-benches: $(VECTORS) build/soa/phegainram.spice build/soa/slice.spice
+benches: $(VECTORS) build/soa/phegainram.spice build/soa/slice.spice build/soa/register.spice build/soa/clock_gate.spice
 
 netlists: $(NETLISTS)
 
@@ -53,6 +53,15 @@ build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(CHECKED
 build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(CHECKED)
+
+# The register and clock gate benches check their own cells and the kit pin drivers
+build/soa/register.spice: scripts/soa.tcl bench/register.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
+	@mkdir -p build/soa
+	tclsh scripts/soa.tcl $@ bench/register.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
+
+build/soa/clock_gate.spice: scripts/soa.tcl bench/clock_gate.spice build/clock_gate.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
+	@mkdir -p build/soa
+	tclsh scripts/soa.tcl $@ bench/clock_gate.spice build/clock_gate.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
 
 layout: build/layout/column_slice.gds
 

@@ -56,8 +56,8 @@ xprecharge_load VDD PRE_b VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=30 ad=8
 xclamp_load VDD CLAMP_b VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
 xsense_load_n VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
 xsense_load_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=0.15 nf=60 ad=10.875 as=10.875 pd=109.8 ps=109.8
-xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
-xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=9.6 L=0.15 nf=15 ad=2.784 as=2.784 pd=27.9 ps=27.9
+xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=12.6 L=0.15 nf=15 ad=3.654 as=3.654 pd=33.9 ps=33.9
+xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8 W=6.3 L=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column

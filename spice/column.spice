@@ -5,8 +5,7 @@
 * DATA REGISTER
 * DATA_CLOCK is gated off in reads, so WBL stays still while a read senses RBL through their
 * coupling
-xdata DATA_CLOCK DIN VSS VSS VDD VDD data sky130_fd_sc_hd__dfxtp_1
-xdata_invert data VSS VSS VDD VDD data_b sky130_fd_sc_hd__inv_1
+xdata DIN DATA_CLOCK data data_b VDD VSS register
 
 * SLICE
 * The drawn slice: 16 cells, precharge, reference sampling, sense amplifier and write driver.

@@ -4,21 +4,20 @@
 + VREF VDD VDDH VNEG VSS
 
 * CLOCK
-xclock CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
+xclock CLK CLOCK VDD VSS clock_buffer
 
 * INPUT REGISTERS
-xaddress0 CLOCK A0 VSS VSS VDD VDD address0 sky130_fd_sc_hd__dfxtp_1
-xaddress1 CLOCK A1 VSS VSS VDD VDD address1 sky130_fd_sc_hd__dfxtp_1
-xaddress2 CLOCK A2 VSS VSS VDD VDD address2 sky130_fd_sc_hd__dfxtp_1
-xaddress3 CLOCK A3 VSS VSS VDD VDD address3 sky130_fd_sc_hd__dfxtp_1
-xread CLOCK RE VSS VSS VDD VDD read sky130_fd_sc_hd__dfxtp_1
-xwrite CLOCK WE VSS VSS VDD VDD write sky130_fd_sc_hd__dfxtp_1
+xaddress0 A0 CLOCK address0 address0_b VDD VSS register
+xaddress1 A1 CLOCK address1 address1_b VDD VSS register
+xaddress2 A2 CLOCK address2 address2_b VDD VSS register
+xaddress3 A3 CLOCK address3 address3_b VDD VSS register
+xread RE CLOCK read read_b VDD VSS register
+xwrite WE CLOCK write write_b VDD VSS register
 
 * DATA CLOCK
 * The clock of the 16 data registers, in write and idle cycles only. One clock gate in place of
 * a select mux in every column: 180 fewer transistors
-xload_select WE RE VSS VSS VDD VDD load_select sky130_fd_sc_hd__or2b_1
-xdata_clock CLOCK load_select VSS VSS VDD VDD DATA_CLOCK sky130_fd_sc_hd__dlclkp_2
+xdata_clock CLOCK WE RE DATA_CLOCK VDD VSS clock_gate
 
 * CONTROL
 xtiming CLOCK read write PRE_b RWL_EN WWL_EN SAE CLAMP_b VDD VSS timing_control

@@ -9,6 +9,8 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p2 lab=ZERO_b}
 C {devices/opin.sym} -250 -520 0 0 {name=p3 lab=DOUT}
 C {devices/iopin.sym} -400 -560 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -600 0 0 {name=p5 lab=VSS}
+T {Each stack node between series PMOS is held at VDD whenever its lower PMOS is off, so the upper gate's} -400 -700 0 0 0.3 0.3 {}
+T {rising edge cannot lift it above VDD. The keeper is off whenever the stack conducts, so it never fights.} -400 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ONE_b}
@@ -105,3 +107,41 @@ C {devices/lab_pin.sym} 1130 500 0 0 {name=l62 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1170 530 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1170 500 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {drives 10 fF and pin} 1210 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=MP3K L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1720 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1750 0 0 {name=l66 sig_type=std_logic lab=ONE_b}
+C {devices/lab_pin.sym} 20 1780 0 1 {name=l67 sig_type=std_logic lab=P3}
+C {devices/lab_pin.sym} 20 1750 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {holds P3 at VDD while SET is high, min} 40 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1750 0 0 {name=CP3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1720 0 0 {name=l69 sig_type=std_logic lab=P3}
+C {devices/lab_pin.sym} 300 1780 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {3 fF: Q edge kick within rails} 340 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=MP4K L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1720 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1750 0 0 {name=l72 sig_type=std_logic lab=ZERO_b}
+C {devices/lab_pin.sym} 620 1780 0 1 {name=l73 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 620 1750 0 1 {name=l74 sig_type=std_logic lab=VDD}
+T {holds P4 at VDD while RESET is high, min} 640 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1750 0 0 {name=CP4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1720 0 0 {name=l75 sig_type=std_logic lab=P4}
+C {devices/lab_pin.sym} 900 1780 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {3 fF: QB edge kick within rails} 940 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1750 0 0 {name=MP5K L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1720 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1750 0 0 {name=l78 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1220 1780 0 1 {name=l79 sig_type=std_logic lab=P5}
+C {devices/lab_pin.sym} 1220 1750 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {holds P5 at VDD while QB is high, min} 1240 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1750 0 0 {name=CP5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1720 0 0 {name=l81 sig_type=std_logic lab=P5}
+C {devices/lab_pin.sym} 1500 1780 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {3 fF: RESET edge kick within rails} 1540 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2250 0 0 {name=CQ model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2220 0 0 {name=l83 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 0 2280 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {3 fF: RESET edge coupling within rails} 40 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2250 0 0 {name=CQB model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l85 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {3 fF: Q edge coupling within rails} 340 2290 0 0 0.2 0.2 {}

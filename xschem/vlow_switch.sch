@@ -136,12 +136,12 @@ C {devices/lab_pin.sym} 1620 820 0 0 {name=l84 sig_type=std_logic lab=GATE_VNEG}
 C {devices/lab_pin.sym} 1660 850 0 1 {name=l85 sig_type=std_logic lab=VNEG}
 C {devices/lab_pin.sym} 1660 820 0 1 {name=l86 sig_type=std_logic lab=VNEG}
 T {strong: trips near threshold} 1580 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 820 0 0 {name=MP_SVNEG1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 820 0 0 {name=MP_SVNEG1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 790 0 1 {name=l87 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1980 820 0 0 {name=l88 sig_type=std_logic lab=GATE_VNEG}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l89 sig_type=std_logic lab=SENSE_VNEG_B}
 C {devices/lab_pin.sym} 2020 820 0 1 {name=l90 sig_type=std_logic lab=VDDH}
-T {long L sets the non-overlap delay} 1940 870 0 0 0.2 0.2 {}
+T {L 1 and C11 set the non-overlap delay: an L 4 channel lifted SENSE_VNEG_B 0.09 V above VDDH as GATE_VNEG rose} 1940 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1060 0 0 {name=MN_SVNEG2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l91 sig_type=std_logic lab=SENSE_VNEG}
 C {devices/lab_pin.sym} 180 1060 0 0 {name=l92 sig_type=std_logic lab=SENSE_VNEG_B}
@@ -160,12 +160,12 @@ C {devices/lab_pin.sym} 900 1060 0 0 {name=l100 sig_type=std_logic lab=GATE_VSS}
 C {devices/lab_pin.sym} 940 1090 0 1 {name=l101 sig_type=std_logic lab=VNEG}
 C {devices/lab_pin.sym} 940 1060 0 1 {name=l102 sig_type=std_logic lab=VNEG}
 T {strong: trips near threshold} 860 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 1060 0 0 {name=MP_SVSS1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 1060 0 0 {name=MP_SVSS1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l103 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1260 1060 0 0 {name=l104 sig_type=std_logic lab=GATE_VSS}
 C {devices/lab_pin.sym} 1300 1090 0 1 {name=l105 sig_type=std_logic lab=SENSE_VSS_B}
 C {devices/lab_pin.sym} 1300 1060 0 1 {name=l106 sig_type=std_logic lab=VDDH}
-T {long L sets the non-overlap delay} 1220 1110 0 0 0.2 0.2 {}
+T {L 1 and C5 set the non-overlap delay: an L 4 channel lifted SENSE_VSS_B 0.08 V above VDDH as GATE_VSS rose} 1220 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1060 0 0 {name=MN_SVSS2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1030 0 1 {name=l107 sig_type=std_logic lab=SENSE_VSS}
 C {devices/lab_pin.sym} 1620 1060 0 0 {name=l108 sig_type=std_logic lab=SENSE_VSS_B}
@@ -210,10 +210,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=C4 model=cap_mim_m3_1 W=3 L
 C {devices/lab_pin.sym} 200 1510 0 1 {name=l131 sig_type=std_logic lab=GATE_VNEG}
 C {devices/lab_pin.sym} 200 1570 0 1 {name=l132 sig_type=std_logic lab=VDDH}
 T {MVNEG on early in the VDDH ramp} 140 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1540 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1540 0 0 {name=C5 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1510 0 1 {name=l133 sig_type=std_logic lab=SENSE_VSS_B}
 C {devices/lab_pin.sym} 560 1570 0 1 {name=l134 sig_type=std_logic lab=VDDH}
-T {SENSE_VSS low at power-up} 500 1590 0 0 0.2 0.2 {}
+T {SENSE_VSS low at power-up, and the delay with MP_SVSS1} 500 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 1540 0 0 {name=C7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1510 0 1 {name=l135 sig_type=std_logic lab=GATE_VSS}
 C {devices/lab_pin.sym} 920 1570 0 1 {name=l136 sig_type=std_logic lab=VNEG}
@@ -229,3 +229,19 @@ C {devices/iopin.sym} -200 -340 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -200 -310 0 0 {name=p4 lab=VDDH}
 C {devices/iopin.sym} -200 -280 0 0 {name=p5 lab=VNEG}
 C {devices/iopin.sym} -200 -250 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=MP_SVNEG3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1890 0 1 {name=l139 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} -20 1920 0 0 {name=l140 sig_type=std_logic lab=SENSE_VNEG}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l141 sig_type=std_logic lab=SENSE_VNEG_B}
+C {devices/lab_pin.sym} 20 1920 0 1 {name=l142 sig_type=std_logic lab=VDDH}
+T {keeper: holds SENSE_VNEG_B at VDDH against the GATE_VNEG edge} -60 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 1920 0 0 {name=MP_SVSS3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1890 0 1 {name=l143 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 340 1920 0 0 {name=l144 sig_type=std_logic lab=SENSE_VSS}
+C {devices/lab_pin.sym} 380 1950 0 1 {name=l145 sig_type=std_logic lab=SENSE_VSS_B}
+C {devices/lab_pin.sym} 380 1920 0 1 {name=l146 sig_type=std_logic lab=VDDH}
+T {keeper: holds SENSE_VSS_B at VDDH against the GATE_VSS edge} 300 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2250 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2220 0 0 {name=l147 sig_type=std_logic lab=SENSE_VNEG_B}
+C {devices/lab_pin.sym} 0 2280 0 0 {name=l148 sig_type=std_logic lab=VDDH}
+T {the delay with MP_SVNEG1, 60 fF} 40 2290 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=D dir=in}
+L 4 -100 0 -80 0 {}
+T {D} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=CLK dir=in}
+L 4 -100 20 -80 20 {}
+T {CLK} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
+L 4 80 0 100 0 {}
+T {Q} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=Q_b dir=out}
+L 4 80 20 100 20 {}
+T {Q_b} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VDD dir=inout}
+L 4 80 40 100 40 {}
+T {VDD} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VSS dir=inout}
+L 4 80 60 100 60 {}
+T {VSS} 75 54 0 1 0.2 0.2 {}
+T {@symname} 0 85 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -35 0 0 0.2 0.2 {hcenter=true}
