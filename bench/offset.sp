@@ -24,7 +24,7 @@ XCvref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=80 L=80 MF=1 m=1
 Vpins pins 0 {vdd}
 Vclock clock_in 0 PULSE(0 {vdd} 1n 100p 100p 3.9n 5.5n)
 xclock_pin clock_in 0 0 pins pins clock_pin sky130_fd_sc_hd__buf_2
-xclock clock_pin 0 0 VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
+xclock clock_pin CLOCK VDD 0 clock_buffer
 xtiming CLOCK VDD 0 PRE_b RWL_EN WWL_EN SAE CLAMP_b VDD 0 timing_control
 xrow0 0 RWL_EN idle_rwl0 VDD 0 rwl_driver
 xrow1 0 RWL_EN idle_rwl1 VDD 0 rwl_driver

@@ -12,8 +12,7 @@
 * slice's wires. Its data follows column 0's, so sixteen WBLs move together into their
 * references. Its cells stay in the wordline loads below, so its RBL stays at VDD and it
 * reads a 0. The data latch is left out: VREF does not see it.
-.subckt other_column PRE_b SAE CLAMP_b DATA VREF VDD VNEG VSS
-xinvert DATA VSS VSS VDD VDD DATA_b sky130_fd_sc_hd__inv_1
+.subckt other_column PRE_b SAE CLAMP_b DATA_b VREF VDD VNEG VSS
 xwrite DATA_b WBL VDD VSS wbl_driver
 xprecharge PRE_b CLAMP_b RBL VDD rbl_precharge
 xreference PRE_b CLAMP_b VREF REF VDD VSS ref_sample
@@ -32,22 +31,22 @@ xcolumn0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL
 
 * OTHER COLUMNS
 * One data register for all fifteen, from column 0's data pin
-xdata DATA_CLOCK DIN0 VSS VSS VDD VDD other_data sky130_fd_sc_hd__dfxtp_1
-xcolumn1 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn2 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn3 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn4 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn5 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn6 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn7 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn8 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn9 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn10 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn11 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn12 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn13 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn14 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
-xcolumn15 PRE_b SAE CLAMP_b other_data VREF VDD VNEG VSS other_column
+xdata DIN0 DATA_CLOCK other_data other_data_b VDD VSS register
+xcolumn1 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn2 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn3 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn4 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn5 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn6 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn7 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn8 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn9 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn10 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn11 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn12 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn13 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn14 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
+xcolumn15 PRE_b SAE CLAMP_b other_data_b VREF VDD VNEG VSS other_column
 
 * WORDLINE LOADS
 * Fifteen MW gates on each WWL, and on each RWL fifteen MR holding a 1 with RBL at VDD, which
@@ -122,8 +121,8 @@ xrow_wires15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
 
 * CLOCK LOAD
 * Clock pins of the other data registers, fourteen besides the one above
-xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=5.88 L=0.15 nf=14 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
-xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=8.96 L=0.15 nf=14 ad=2.5984 as=2.5984 pd=26.04 ps=26.04
+xclock_load_n VSS DATA_CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=11.76 L=0.15 nf=14 ad=3.4104 as=3.4104 pd=31.64 ps=31.64
+xclock_load_p VDD DATA_CLOCK VDD VDD sky130_fd_pr__pfet_01v8 W=5.88 L=0.15 nf=14 ad=1.7052 as=1.7052 pd=19.88 ps=19.88
 
 * WELL LOAD
 * The write p-well junctions of the other fifteen columns on VNEG, as in the column
