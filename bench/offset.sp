@@ -58,7 +58,7 @@ xlatch ONE_b ZERO_b DOUT VDD VSS data_latch
 * Ahead of the search's include, whose reads measure this run
 .control
 save v(VDD) v(SAE) v(DOUT0) v(search) v(low_one) v(low_zero) v(xcolumn0.xslice.rbl) v(xcolumn0.xslice.ref)
-tran 50p 56n
+tran 50p 61.5n
 .endc
 
 * RBL SEARCH AND THE AMPLIFIER'S DECISION

@@ -3,19 +3,20 @@
 * low, against the slice's own precharge to VDD, and floats with the slice's when PRE_b
 * rises. The first three reads settle the latches and the VREF network from the operating
 * point, and SEARCH stays at 0. After each later read SEARCH moves by that read's step, up if
-* the sense amplifier read a 1 (RBL below the threshold) and down if it read a 0, so 7 reads
-* bisect +-40 mV to 0.3 mV. A move is a charge pulse onto a 1 pF node in the clock's low
+* the sense amplifier read a 1 (RBL below the threshold) and down if it read a 0, so 8 reads
+* bisect +-80 mV to 0.3 mV. A move is a charge pulse onto a 1 pF node in the clock's low
 * phase, while the switch holds RBL to LEVEL. Bench stimulus, not a block of the macro.
 Sprecharge xcolumn0.xslice.rbl level0 VDD PRE_b bench_switch
 .model bench_switch sw vt=0.2 vh=0.02 ron=10 roff=1e12
 Vwindow window 0 PULSE(0 1 21.65n 50p 50p 250p 5.5n)
-Vstep step 0 PWL(0 20m
-+ 22.4n 20m 22.5n 10m
-+ 27.9n 10m 28n 5m
-+ 33.4n 5m 33.5n 2.5m
-+ 38.9n 2.5m 39n 1.25m
-+ 44.4n 1.25m 44.5n 0.625m
-+ 49.9n 0.625m 50n 0.3125m)
+Vstep step 0 PWL(0 40m
++ 22.4n 40m 22.5n 20m
++ 27.9n 20m 28n 10m
++ 33.4n 10m 33.5n 5m
++ 38.9n 5m 39n 2.5m
++ 44.4n 2.5m 44.5n 1.25m
++ 49.9n 1.25m 50n 0.625m
++ 55.4n 0.625m 55.5n 0.3125m)
 Bsearch 0 search I = v(window) * v(step) * (v(low_zero) > v(low_one) ? 1 : -1) * 1p / 300p
 Csearch search 0 1p
 Rsearch search 0 1T
@@ -41,7 +42,7 @@ Vclear clear 0 PULSE(0 1 5.55n 50p 50p 300p 5.5n)
 * the measured inputs, not SEARCH, since the VREF network still drifts by a few tenths of a
 * millivolt a read. A read whose DOUT0 differs from the amplifier's decision was not captured.
 let half = v(VDD)[0]/2
-let n = 7
+let n = 8
 let one = vector(n)*0
 let input = vector(n)*0
 let highest_one = -1
@@ -83,7 +84,7 @@ if ones gt 0 and ones lt n
   echo "offset_mv = $&offset_mv"
   echo "offset: $&ones reads of 1 in $&n, the threshold within a bracket of $&bracket_mv mV"
 else
-  echo "offset: every read gave the same value, offset beyond +-40 mV, offset_mv not printed"
+  echo "offset: every read gave the same value, offset beyond +-80 mV, offset_mv not printed"
 end
 echo "uncaptured_reads = $&uncaptured"
 echo "uncaptured_input_mv = $&uncaptured_input_mv"

@@ -1,7 +1,7 @@
 offset search against a latch that reads 1 below +7.7 mV, DOUT0 stuck low
-* Expected: +7.8125 mV, 3 reads of 1 in 7, bracket 0.625 mV; the 3 reads of 1 not captured,
+* Expected: +7.8125 mV, 3 reads of 1 in 8, bracket 0.625 mV; the 3 reads of 1 not captured,
 * the largest at 7.5 mV
-* Reads 4 to 10 see 0, 20, 10, 5, 7.5, 8.75 and 8.125 mV, of which 0, 5 and 7.5 read as 1
+* Reads 4 to 11 see 0, 40, 20, 10, 5, 7.5, 8.75 and 8.125 mV, of which 0, 5 and 7.5 read as 1
 .param vdd=1.8
 .param threshold=7.7m
 vvdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ bone xcolumn0.one_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold 
 bzero xcolumn0.zero_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold ? 0.4 : 0.9)
 vdout dout0 0 0
 .control
-tran 50p 56n
+tran 50p 61.5n
 .endc
 .include $ROOT/bench/measure/offset.spice
 .end

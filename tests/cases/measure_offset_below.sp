@@ -1,7 +1,7 @@
 offset search against a latch that reads 1 below -12.3 mV
-* Expected: -12.1875 mV, 3 reads of 1 in 7, bracket 0.625 mV, every read captured
-* Reads 4 to 10 see 0, -20, -10, -15, -12.5, -11.25 and -11.875 mV, of which -20, -15 and
-* -12.5 read as 1
+* Expected: -12.1875 mV, 4 reads of 1 in 8, bracket 0.625 mV, every read captured
+* Reads 4 to 11 see 0, -40, -20, -10, -15, -12.5, -11.25 and -11.875 mV, of which -40, -20,
+* -15 and -12.5 read as 1
 .param vdd=1.8
 .param threshold=-12.3m
 vvdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ bone xcolumn0.one_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold 
 bzero xcolumn0.zero_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold ? 0.4 : 0.9)
 bdout dout0 0 V = v(held) < threshold ? v(vdd) : 0
 .control
-tran 50p 56n
+tran 50p 61.5n
 .endc
 .include $ROOT/bench/measure/offset.spice
 .end

@@ -1,7 +1,7 @@
-offset search against a latch that reads 1 below +50 mV
+offset search against a latch that reads 1 below +90 mV
 * Expected: no offset printed, since every read gives 1
 .param vdd=1.8
-.param threshold=50m
+.param threshold=90m
 vvdd vdd 0 {vdd}
 * Clock edges at 1n every 5.5n: PRE_b released 0.1n after each, SAE from 1.0n to 2.0n
 vpre pre_b 0 PULSE(0 1.8 1.1n 0.1n 0.1n 4.0n 5.5n)
@@ -21,7 +21,7 @@ bone xcolumn0.one_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold 
 bzero xcolumn0.zero_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold ? 0.4 : 0.9)
 bdout dout0 0 V = v(held) < threshold ? v(vdd) : 0
 .control
-tran 50p 56n
+tran 50p 61.5n
 .endc
 .include $ROOT/bench/measure/offset.spice
 .end

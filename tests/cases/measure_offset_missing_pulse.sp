@@ -24,7 +24,7 @@ bone xcolumn0.one_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold 
 bzero xcolumn0.zero_b 0 V = v(vdd) - 10m - v(sae) / v(vdd) * (v(held) < threshold ? 0.4 : 0.9)
 bdout dout0 0 V = v(held) < threshold ? v(vdd) : 0
 .control
-tran 50p 56n
+tran 50p 61.5n
 .endc
 .include $ROOT/bench/measure/offset.spice
 .end
