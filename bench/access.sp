@@ -1,6 +1,7 @@
 access: read access from CLK at the pin to the slowest DOUT bit, both data values
 * KLU, which factors the whole macro four times faster than Sparse: 63 s against 90 s for the first 120 ns
 .option klu
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

@@ -1,6 +1,7 @@
 function_long: both checkerboards in every word, test mode entered and left
 * KLU, which factors the whole macro four times faster than Sparse: 63 s against 90 s for the first 120 ns
 .option klu
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

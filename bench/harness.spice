@@ -12,7 +12,7 @@ rgrid package_b pin 1
 vsupply_vdd vdd_source 0 pwl(0 0 35n 0 50n {vdd})
 vsupply_vddh vddh_source 0 pwl(0 0 20n 0 35n {vddh})
 vsupply_vneg vneg_source 0 pwl(0 0 10n 0 20n {vneg})
-vsupply_vref vref_source 0 pwl(0 0 35n 0 50n {vdd-0.2})
+vsupply_vref vref_source 0 pwl(0 0 35n 0 50n {vdd-reference_step})
 * Pin drivers have their own supply, so that power counts the macro alone
 vsupply_pins pins_source 0 pwl(0 0 35n 0 50n {vdd})
 xhost_vdd vdd_source vdd host_supply

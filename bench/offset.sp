@@ -1,5 +1,7 @@
 sense amplifier offset, sixteen extracted slices on the VREF network strobed by timing_control in reads, column 0 searched across its reference
 
+.include $ROOT/bench/reference.spice
+
 * HOST SUPPLY
 Vhost host 0 {vdd}
 Rpackage host package 0.5
@@ -12,7 +14,7 @@ Rvneg vneg_host VNEG 100
 XCvneg VNEG 0 sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
 
 * VREF NETWORK
-Vvref vref_host 0 {vdd-0.2}
+Vvref vref_host 0 {vdd-reference_step}
 Rvref vref_host VREF 1k
 XCvref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=80 L=80 MF=1 m=1
 

@@ -1,6 +1,7 @@
 power: alternate checkerboard write and read at 100 MHz
 * KLU, which factors the whole macro four times faster than Sparse: 63 s against 90 s for the first 120 ns
 .option klu
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

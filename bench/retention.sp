@@ -4,6 +4,7 @@ retention: a 1 and a 0 in row 5 of the slice, WBL opposite, 1 ms clock-stopped h
 .option klu
 * gmin and abstol at 1e-16, since the kit's default gmin leaks picoamperes from SN
 .option gmin=1e-16 abstol=1e-16
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

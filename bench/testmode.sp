@@ -3,6 +3,7 @@ testmode: droop rate of a stored 1 in the slice with TM low and TM high through 
 .option klu
 * gmin and abstol at 1e-18, since a stored 1 leaks only femtoamperes at 27 C
 .option gmin=1e-18 abstol=1e-18
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

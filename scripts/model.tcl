@@ -19,6 +19,17 @@ set celsius $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
 set vddh $env(SIGNOFF_VDDH)
 set vneg $env(SIGNOFF_VNEG)
+# The host's reference step, as the transistor benches take it
+set reference_file [file join $root bench reference.spice]
+if {[catch {open $reference_file} handle]} {
+    fail "cannot read $reference_file"
+}
+set reference_text [read $handle]
+close $handle
+if {![regexp -line {^\.param reference_step = ([0-9.eE+-]+)$} $reference_text -> reference_step]
+        || ![string is double -strict $reference_step]} {
+    fail "no reference_step in $reference_file"
+}
 
 # gmin of the hold deck, and the retention search's limit and resolution
 set gmin_s 1e-19
@@ -72,9 +83,9 @@ proc compile {bench} {
 }
 
 proc run_model {program parameters arguments} {
-    global vdd vddh vneg
+    global vdd vddh vneg reference_step
     if {[catch {exec vvp -n $program +phegainram_parameters=$parameters +vdd=$vdd +vddh=$vddh \
-            +vneg=$vneg {*}$arguments 2>@1} output]} {
+            +vneg=$vneg +reference_step=$reference_step {*}$arguments 2>@1} output]} {
         fail "the model failed: $output"
     }
     return $output

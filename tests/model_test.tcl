@@ -110,7 +110,7 @@ proc model_run {bench parameters arguments} {
     return [list $status $output]
 }
 
-set search {+vdd=1.8 +vddh=3.3 +vneg=-0.2 +limit_ms=10000 +resolution_ms=0.5}
+set search {+vdd=1.8 +vddh=3.3 +vneg=-0.2 +reference_step=0.33 +limit_ms=10000 +resolution_ms=0.5}
 foreach case {junction channel} {
     lassign [model_run retention [file join $cases model_$case.parameters] $search] status output
     check "model retention runs, $case leakage" {!$status}
@@ -123,7 +123,7 @@ proc stiff_rise_v {seconds} {
     return [expr {0.2 * log10(1 + $seconds * $rate)}]
 }
 lassign [model_run hold [file join $cases model_stiff.parameters] \
-    {+vdd=1.8 +vddh=3.3 +vneg=-0.2 +bitline_high=1 +test_mode=0}] status output
+    {+vdd=1.8 +vddh=3.3 +vneg=-0.2 +reference_step=0.33 +bitline_high=1 +test_mode=0}] status output
 set expected [expr {([stiff_rise_v 1.000005e-3] - [stiff_rise_v 5e-9]) * 1e3}]
 check "a 0 against WBL at VDD rises as its law, within 0.5 %" {!$status
     && ![catch {parse_figures $output zero_change_mv} values]

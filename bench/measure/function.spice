@@ -70,10 +70,10 @@ end
 
 * VREF AT THE END OF SAMPLING
 * Each column's reference as PRE_b passes half VDD in a read and its sampling switch opens,
-* and the VREF net itself, against the host's own level: VDD at the pin less the 0.2 V step,
+* and the VREF net itself, against the host's own level: VDD at the pin less the reference step,
 * at that instant. The column's own switch injection is the reference's step from the VREF
 * net, less its twin's step on RBL from VDD.
-let vref_step = 0.2
+let vref_step = reference_step
 let vref_error = 0
 let vref_net_error = 0
 let injection_mismatch = 0

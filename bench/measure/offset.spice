@@ -1,11 +1,11 @@
 * RBL SEARCH
-* Column 0's RBL is held to LEVEL, VDD - 0.2 V + SEARCH, by a bench switch while PRE_b is
-* low, against the slice's own precharge to VDD, and floats with the slice's when PRE_b
-* rises. The first three reads settle the latches and the VREF network from the operating
-* point, and SEARCH stays at 0. After each later read SEARCH moves by that read's step, up if
-* the sense amplifier read a 1 (RBL below the threshold) and down if it read a 0, so 8 reads
-* bisect +-80 mV to 0.3 mV. A move is a charge pulse onto a 1 pF node in the clock's low
-* phase, while the switch holds RBL to LEVEL. Bench stimulus, not a block of the macro.
+* Column 0's RBL is held to LEVEL, VDD less the reference step plus SEARCH, by a bench switch
+* while PRE_b is low, against the slice's own precharge to VDD, and floats with the slice's
+* when PRE_b rises. The first three reads settle the latches and the VREF network from the
+* operating point, and SEARCH stays at 0. After each later read SEARCH moves by that read's
+* step, up if the sense amplifier read a 1 (RBL below the threshold) and down if it read a 0,
+* so 8 reads bisect +-80 mV to 0.3 mV. A move is a charge pulse onto a 1 pF node in the clock's
+* low phase, while the switch holds RBL to LEVEL. Bench stimulus, not a block of the macro.
 Sprecharge xcolumn0.xslice.rbl level0 VDD PRE_b bench_switch
 .model bench_switch sw vt=0.2 vh=0.02 ron=10 roff=1e12
 Vwindow window 0 PULSE(0 1 21.65n 50p 50p 250p 5.5n)
@@ -20,7 +20,7 @@ Vstep step 0 PWL(0 40m
 Bsearch 0 search I = v(window) * v(step) * (v(low_zero) > v(low_one) ? 1 : -1) * 1p / 300p
 Csearch search 0 1p
 Rsearch search 0 1T
-Blevel level0 0 V = {vdd-0.2} + v(search)
+Blevel level0 0 V = {vdd-reference_step} + v(search)
 .ic v(search)=0
 
 * AMPLIFIER'S DECISION

@@ -2,6 +2,7 @@ model hold: 1 ms holds of a 1 and a 0 in the drawn slice, each WBL level, gate a
 * $-names are filled in by scripts/model.tcl, ngspice expands no variables
 .include $HEADER
 .include $NETLIST
+.include $ROOT/bench/reference.spice
 * gmin and abstol far below the femtoampere leakage of SN. Sparse stalled at the first
 * write with abstol below 1e-18
 .option gmin=1e-19 abstol=1e-18
@@ -10,7 +11,7 @@ model hold: 1 ms holds of a 1 and a 0 in the drawn slice, each WBL level, gate a
 * The slice idles as in a hold: precharge and clamps on, sense amplifier off, RWL at VDD
 vdd vdd 0 {vdd}
 vneg vneg 0 {vneg}
-vref vref 0 {vdd-0.2}
+vref vref 0 {vdd-reference_step}
 
 * WRITES AND HOLDS
 * Rows 5 and 9 take a 1, rows 6 and 10 a 0, through 0.3 ns WWL edges to VDDH. Rows 9 and 10

@@ -9,11 +9,12 @@ module hold_bench;
     int bitline_high, test_mode;
     real start_ns, one_start_v, zero_start_v;
     if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vddh=%f", vddh)
-        || !$value$plusargs("vneg=%f", vneg) || !$value$plusargs("bitline_high=%d", bitline_high)
+        || !$value$plusargs("vneg=%f", vneg) || !$value$plusargs("reference_step=%f", reference_step)
+        || !$value$plusargs("bitline_high=%d", bitline_high)
         || !$value$plusargs("test_mode=%d", test_mode))
-      $fatal(1, "hold_bench: needs +vdd +vddh +vneg +bitline_high +test_mode");
+      $fatal(1, "hold_bench: needs +vdd +vddh +vneg +reference_step +bitline_high +test_mode");
     vss = 0.0;
-    vref = vdd - 0.2;
+    vref = vdd - reference_step;
     test = test_mode[0];
     #100;
 

@@ -8,7 +8,7 @@
   logic [15:0] data = 0;
   logic        test = 0;
   logic [15:0] out;
-  real vdd, vddh, vneg, vref, vss;
+  real vdd, vddh, vneg, vref, vss, reference_step;
 
   phegainram macro (
     .CLK(clock), .ADDR(address), .RE(read), .WE(write), .DIN(data), .TM(test), .DOUT(out),

@@ -4,6 +4,7 @@ model read: sense threshold, written levels and access time, periphery and drawn
 .include $NETLIST
 * KLU, as for retention: 52 s against 89 s with Sparse at tt
 .option klu
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

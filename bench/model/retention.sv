@@ -37,11 +37,12 @@ module retention_bench;
     real limit_ms, resolution_ms, low_ms, high_ms, middle_ms;
     bit passed;
     if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vddh=%f", vddh)
-        || !$value$plusargs("vneg=%f", vneg) || !$value$plusargs("limit_ms=%f", limit_ms)
+        || !$value$plusargs("vneg=%f", vneg)
+        || !$value$plusargs("reference_step=%f", reference_step) || !$value$plusargs("limit_ms=%f", limit_ms)
         || !$value$plusargs("resolution_ms=%f", resolution_ms))
-      $fatal(1, "retention_bench: needs +vdd +vddh +vneg +limit_ms +resolution_ms");
+      $fatal(1, "retention_bench: needs +vdd +vddh +vneg +reference_step +limit_ms +resolution_ms");
     vss = 0.0;
-    vref = vdd - 0.2;
+    vref = vdd - reference_step;
     #100;
 
     // SEARCH

@@ -22,7 +22,7 @@ module selftest_case #(
 
   // SUPPLIES
   // The rails of the parameter file's corner, VREF 0.2 V below VDD as in the transistor benches
-  real vdd = 1.89, vddh = 3.47, vneg = -0.2, vref = 1.69, vss = 0.0;
+  real vdd = 1.89, vddh = 3.47, vneg = -0.2, vref = 1.56, vss = 0.0;
 
   logic        busy, done, first_fail_valid, first_fail_pass;
   logic [5:0]  fail_count;

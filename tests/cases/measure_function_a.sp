@@ -11,6 +11,8 @@ function bench measurements on driven probes, the later candidate worst
 * before SAE's fall at 152.2n; VDDH at 86n; VNEG and VLOW in the test-mode write; a storage
 * node before its row's first write (column 4 row 2) and in a row never written (column 0
 * row 5). Column 10 row 9 dips between its row's two writes.
+* The host's reference step, as the benches give it
+.csparam reference_step = 0.2
 .include measure_slice.spice
 
 * SUPPLIES

@@ -6,6 +6,8 @@ function bench measurements on driven probes, the earlier candidate worst
 * 1.92 V (column 3 row 0); currents and charges as in measure_function_a.sp.
 * Timing and decoys as in measure_function_a.sp, with VNEG and VLOW held at -0.35 V. VDDH steps
 * 50 mV down before the write at 140n, which dips 30 mV from there.
+* The host's reference step, as the benches give it
+.csparam reference_step = 0.2
 .include measure_slice.spice
 
 * SUPPLIES

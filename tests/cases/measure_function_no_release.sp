@@ -1,6 +1,8 @@
 function bench measurements with PRE_b held low in the read at 120n
 * Expected: a failed measure, since the read at 120n has no precharge release
 * Otherwise as measure_function_a.sp
+* The host's reference step, as the benches give it
+.csparam reference_step = 0.2
 .include measure_slice.spice
 
 * SUPPLIES

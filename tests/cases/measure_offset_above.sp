@@ -3,6 +3,7 @@ offset search against a latch that reads 1 below +7.7 mV, DOUT0 stuck low
 * the largest at 7.5 mV
 * Reads 4 to 11 see 0, 40, 20, 10, 5, 7.5, 8.75 and 8.125 mV, of which 0, 5 and 7.5 read as 1
 .param vdd=1.8
+.param reference_step=0.2
 .param threshold=7.7m
 vvdd vdd 0 {vdd}
 * Clock edges at 1n every 5.5n: PRE_b released 0.1n after each, SAE from 1.0n to 2.0n

@@ -3,6 +3,7 @@ offset search against a latch that reads 1 below -12.3 mV
 * Reads 4 to 11 see 0, -40, -20, -10, -15, -12.5, -11.25 and -11.875 mV, of which -40, -20,
 * -15 and -12.5 read as 1
 .param vdd=1.8
+.param reference_step=0.2
 .param threshold=-12.3m
 vvdd vdd 0 {vdd}
 * Clock edges at 1n every 5.5n: PRE_b released 0.1n after each, SAE from 1.0n to 2.0n

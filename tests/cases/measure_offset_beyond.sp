@@ -1,6 +1,7 @@
 offset search against a latch that reads 1 below +90 mV
 * Expected: no offset printed, since every read gives 1
 .param vdd=1.8
+.param reference_step=0.2
 .param threshold=90m
 vvdd vdd 0 {vdd}
 * Clock edges at 1n every 5.5n: PRE_b released 0.1n after each, SAE from 1.0n to 2.0n

@@ -2,6 +2,7 @@ offset search with SAE stopping after nine reads
 * Expected: a failed measure, since the tenth strobe is missing
 * Otherwise as measure_offset_below.sp
 .param vdd=1.8
+.param reference_step=0.2
 .param threshold=-12.3m
 vvdd vdd 0 {vdd}
 * Clock edges at 1n every 5.5n: PRE_b released 0.1n after each, SAE from 1.0n to 2.0n
