@@ -133,6 +133,14 @@ The main job, the function bench at the typical corner:
 
     make sim BENCH=function CORNER=tt
 
+It takes five to eight minutes on one core. It prints the bench's figures (errors, the device
+margin of each class, the wordline excursion, the VNEG bump, the VREF error), then one line
+for each row that the bench serves at that corner, met or missed, with its figure and limit.
+The last line names the folder of the run's deck and log, whose run.log also names each
+class's worst device. make exits non-zero while any of those rows is missed, so a missed row
+that is on the pending list still ends in a make error here, where `signoff run` reports it
+as open.
+
 The tests, as CI runs them (own tests, then `signoff run` on every configuration):
 
     make check
