@@ -251,8 +251,9 @@ Kit flip-flops past the PMOS junction limit
   a stack node 0.31 to 0.36 V above VDD when clocked alone at tt and ss, against 0.1 V of
   PMOS forward bias allowed. The node floats between two series PMOS and follows the clock
   on its gate. A transmission-gate flip-flop of our own, with no stack, came to -0.052 V at
-  tt in the same block run. Not fixed: device_voltage stays pending (Device voltage
-  attempts, attempt 3).
+  tt in the same block run. Fixed in commit 1c4fa70: our own register, clock buffer and clock
+  gate replace every kit cell of the macro, each with its own bench at ss and ff (Device
+  voltage attempts, attempt 4).
 
 Column slice
 ------------
@@ -266,9 +267,9 @@ REF beside RBL in the first riser order
 
 Deep n-wells of neighbouring slices too close
   Each slice closes its own deep n-well with an n-well ring, so two slices side by side put
-  their deep n-wells 3.4 um apart, under the 6.3 um that the kit's rules ask. Not fixed: the
-  slice passes DRC alone, and the macro, which is not drawn, needs one deep n-well under two
-  mirrored columns or under all sixteen.
+  their deep n-wells 3.4 um apart, under the 6.3 um that the kit's rules ask. Fixed in commit
+  c4c5c67: the deep n-well runs to the slice's edges, so abutted slices share one, and a tile
+  of two slices (column_pair) passes DRC and LVS in the column_slice configuration.
 
 Probes of the slice's inner nets lost under the extraction
   signoff renames an inner-net probe (xdut.xcell5.sn to xdut.xcell5_sn) only where the
@@ -297,8 +298,50 @@ Write wordline pulled below VLOW by its read wordline
   In the drawn slice each row's WWL and RWL run side by side across the slice, 0.95 fF
   between them, 15 fF over sixteen slices. When a read wordline falls, the idle write
   wordline beside it dips 0.33 V below VLOW at tt, which forward-biases its driver's drain
-  (CI run of fac9487). Not fixed: a VSS line between the two wordlines, or a wider gap,
-  would cut it. device_voltage stays pending.
+  (CI run of fac9487). Fixed in commit c4c5c67: a VSS track runs between each WWL and RWL,
+  0.015 fF between them. The largest excursion of an unwritten WWL from VLOW over the whole
+  cycle is now 45 mV at tt and 49 mV at ff (function runs on commit 44a415b).
+
+Storage node beside its read wordline
+  SN ran on metal 2 for 4.5 um, 0.22 um from RWL (0.537 fF). A read of a stored 0 at ff
+  pulled SN to -0.093 V as RWL fell, and MR saw 2.02 V gate to drain against 1.95 V. We
+  took SN up a via stack from MR's gate and MW's source to the MIM (0.083 fF to RWL), and the
+  device-limit check now reports the array's MR as a class of its own.
+
+REF beside WBL
+  REF's riser ran beside WBL's (2.75 fF), so a write of sixteen rising WBLs pushed about
+  83 fC into the VREF net. REF's riser now lies between a VSS riser and the VSS spine,
+  0.10 fF to WBL.
+
+SAE lopsided in the sense amplifier
+  SAE's riser coupled 0.89 fF to ZERO_b and 0.38 fF to ONE_b, so its edge alone pushed the
+  decision one way. The sense amplifier is now drawn as its own mirror about SAE's riser,
+  with the tail device in two halves: 0.554 and 0.473 fF.
+
+Model bench broken by the slice bench's other columns
+  Once the slice bench held the fifteen other columns, it included the drawn wires by
+  $ROOT, which scripts/model.tcl did not give ngspice, so the model bench's read failed
+  and CI lost model_droop and retention_64ms with it (CI of 9245dcd). model.tcl now passes
+  ROOT, and the model bench lists the slice's leaf cells.
+
+Sense amplifier
+---------------
+
+Strobe too short to regenerate
+  SAE was a 0.4 ns pulse at tt and peaked at 1.49 V, so the latch outputs stopped at 0.75
+  to 1.0 V and DOUT kept its last value for inputs up to 18 mV (offset bench, tt, no
+  mismatch, commit 44a415b). In CI three of the 30 samples at tt read one value in every
+  read of the +-40 mV search and printed no offset (CI of 9245dcd). The late chain of
+  timing_control now has L 1 um, SAE lasts 1.25 ns at tt, both outputs reach ground and no
+  read is left uncaptured at any corner. The search spans +-80 mV, so every sample gives a
+  figure.
+
+Offset set by the latch as much as by the input pair
+  With the strobe mended, 30 samples at tt gave a mean of 7.5 mV and a sigma of 10.2 mV,
+  -23.1 to +38.2 mV at 3 sigma (commit d019418). A 10 mV shift on one latch NMOS moved the
+  threshold 7.2 mV, on one latch PMOS 0.4 mV, so the cross-coupled NMOS counted almost as
+  much as the input pair. We doubled both (input pair 2 um2 a side, latch NMOS W 8 um) and
+  shrank the reference MIM from 2.4 to 2.2 um to null the mean that the larger gates moved.
 
 Model
 -----

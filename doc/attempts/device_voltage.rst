@@ -45,6 +45,17 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        own flip-flop alone does not meet the limit, and the macro's other worst nodes
        (decoder outputs, timing_control stacks) stay
 
+   * - 4
+     - The slice redrawn with VSS tracks between each WWL and RWL and SN on a via stack
+       (commit c4c5c67). Our own register, clock buffer and clock gate in place of every
+       kit cell of the macro, the stack nodes of timing_control, data_latch and vlow_switch
+       held with keepers and MIMs (commit 1c4fa70)
+     - function bench at tt, ss and ff on commit 44a415b, extracted slice
+     - -0.171 V at tt, -0.181 V at ss, -0.235 V at ff. Worst nodes: the decoder's SEL lines
+       0.27 V (tt) and 0.30 V (ff) above VDD, timing_control's clk_delayed 0.28 V above VDD
+       at ss, vlow_switch's shift node 0.26 V below VNEG, wwl_driver's out_b and WWL up to
+       0.16 V above VDDH, and MR of a stored 0 at ff (-0.047 V, array class)
+
 The CI run of fac9487, with the extracted slice, gave -0.473 V at ss and -0.333 V at tt.
 The drawn slice added a worst node at tt: a write wordline held at VLOW dips 0.33 V below it
 as its read wordline falls, through 0.95 fF between them in each slice.
