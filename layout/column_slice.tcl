@@ -152,13 +152,13 @@ rect metal3 [expr {$mim_x - 2.43}] 0.3 [expr {$spine_x + 0.2}] [expr {$top - 0.3
 # The tail device is drawn as two halves, VSS outside, for the same reason.
 # Each device: name model w l x gate left right
 set periphery {
-    {{dummy0 nfet_01v8 1.0 0.5 2.0 VSS VSS VSS} {xm2a nfet_01v8 1.0 0.5 3.4 RBL XA TAIL}
-     {xm3a nfet_01v8 1.0 0.5 4.8 REF TAIL XB} {dummy1 nfet_01v8 1.0 0.5 6.2 VSS VSS VSS}}
-    {{dummy2 nfet_01v8 1.0 0.5 2.0 VSS VSS VSS} {xm3b nfet_01v8 1.0 0.5 3.4 REF XB TAIL}
-     {xm2b nfet_01v8 1.0 0.5 4.8 RBL TAIL XA} {dummy3 nfet_01v8 1.0 0.5 6.2 VSS VSS VSS}}
-    {{xmn nfet_01v8 0.84 0.15 1.4 DATA_b WBL VSS} {xm4 nfet_01v8 4.0 0.3 2.525 ONE_b XA ZERO_b}
+    {{dummy0 nfet_01v8 2.0 0.5 2.0 VSS VSS VSS} {xm2a nfet_01v8 2.0 0.5 3.4 RBL XA TAIL}
+     {xm3a nfet_01v8 2.0 0.5 4.8 REF TAIL XB} {dummy1 nfet_01v8 2.0 0.5 6.2 VSS VSS VSS}}
+    {{dummy2 nfet_01v8 2.0 0.5 2.0 VSS VSS VSS} {xm3b nfet_01v8 2.0 0.5 3.4 REF XB TAIL}
+     {xm2b nfet_01v8 2.0 0.5 4.8 RBL TAIL XA} {dummy3 nfet_01v8 2.0 0.5 6.2 VSS VSS VSS}}
+    {{xmn nfet_01v8 0.84 0.15 1.4 DATA_b WBL VSS} {xm4 nfet_01v8 8.0 0.3 2.525 ONE_b XA ZERO_b}
      {xm1a nfet_01v8 1.0 0.15 3.6 SAE VSS TAIL} {xm1b nfet_01v8 1.0 0.15 4.6 SAE TAIL VSS}
-     {xm5 nfet_01v8 4.0 0.3 5.675 ZERO_b ONE_b XB}}
+     {xm5 nfet_01v8 8.0 0.3 5.675 ZERO_b ONE_b XB}}
     {{xm8 pfet_01v8 0.5 0.15 2.525 SAE ZERO_b VDD} {xm6 pfet_01v8 1.0 0.15 3.575 ONE_b VDD ZERO_b}
      {xm7 pfet_01v8 1.0 0.15 4.625 ZERO_b ONE_b VDD} {xm9 pfet_01v8 0.5 0.15 5.675 SAE VDD ONE_b}
      {xmp pfet_01v8 1.68 0.15 6.8 DATA_b WBL VDD}}
@@ -324,7 +324,7 @@ rect metal3 [expr {$shield_x - 0.17}] [tcl::mathfunc::max {*}$vref_ys] [expr {$s
 set ref_x [riser_xs REF]
 set ref_bottom [expr {[track_y 6 REF below] - 0.6}]
 set mim_y [expr {$ref_bottom - 1.6 - 2.6}]
-mim xc1 2.6 $mim_y 2.4
+mim xc1 2.6 $mim_y 2.2
 rect metal3 [expr {$ref_x - 0.17}] [expr {$ref_bottom - 0.2}] [expr {$ref_x + 0.17}] [expr {$ref_bottom + 0.2}]
 via via3 $ref_x $ref_bottom
 rect metal4 3.75 [expr {$ref_bottom - 0.18}] [expr {$ref_x + 0.18}] [expr {$ref_bottom + 0.18}]

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=CLAMP_b}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {same as the RBL clamp, so REF carries its capacitance too} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {2.4 um puts the offset mean near 0 with the drawn RBL wire} 640 40 0 0 0.2 0.2 {}
+T {2.2 um nulls the offset mean on the drawn slice} 640 40 0 0 0.2 0.2 {}
