@@ -342,6 +342,9 @@ Offset set by the latch as much as by the input pair
   threshold 7.2 mV, on one latch PMOS 0.4 mV, so the cross-coupled NMOS counted almost as
   much as the input pair. We doubled both (input pair 2 um2 a side, latch NMOS W 8 um) and
   shrank the reference MIM from 2.4 to 2.2 um to null the mean that the larger gates moved.
+  The 30 samples at tt then gave a mean of 2.6 mV and a sigma of 4.35 mV, -10.4 to +15.7 mV
+  at 3 sigma, and every read was captured (offset bench, commit b50d59a). The slice grew
+  6.5 um, to 1,177.3 um2.
 
 Model
 -----
