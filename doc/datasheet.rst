@@ -73,13 +73,27 @@ Quantity           Least      Typical    Greatest   Note
 VDD                1.71 V     1.8 V      1.89 V
 VDDH               3.13 V     3.3 V      3.47 V
 VNEG               -0.4 V     -0.2 V     -0.2 V     set once, held through operation
-VREF                          VDD - 0.2             a fixed step below VDD
+VREF                          VDD - 0.33            a fixed step below VDD
 Clock                         100 MHz               50 % duty in every bench
 Temperature        0 C                   70 C
 DOUT load                     10 fF                 as benched
 =================  =========  =========  =========  =====================================
 
-VREF follows VDD by a fixed step. The read budget takes 0.2 V, and every bench uses it.
+VREF follows VDD by a fixed step of 0.33 V, which every bench takes from one file
+(bench/reference.spice). A stored 0 leaves RBL at VDD, so its separation from the reference
+is the step less the strobe's kick, while a 1 pulls RBL well below it. We chose the step so
+that the weaker of the two is as large as it can be at every corner, with the 1's faster
+droop and the offset in view:
+
+- At 0.2 V, the first budget, the 0 stood 203 to 214 mV from the reference and the 1 436
+  to 532 mV, so the 0 set the margin everywhere (CI run of 87e2f3b).
+- At 0.33 V the 0 stands 295 to 316 mV and the 1 338 to 495 mV after the 1 ms hold at 70 C
+  (retention bench at the five corners on commit 75a0a1e). The 0 is least at ff and the 1 at
+  sf.
+- A step near 0.35 V would even the two at 1 ms, but at sf a 1 droops 151 mV in the hold
+  where a 0 rises 85 mV, so we leave the 1 its 42 mV more for longer holds and for the
+  test-mode screen, which fails weak 1s first.
+- The offset, -10.4 to +15.7 mV at 3 sigma, takes under a twentieth of either separation.
 The benches feed the macro through a host supply model. VDD and VDDH come through 0.5 ohm
 and 1 nH of package onto 200 pF of host decoupling and 1 ohm of grid. VNEG comes through
 100 ohm and VREF through 1 kohm. Every logic pin is driven by a sky130_fd_sc_hd__buf_2 with

@@ -6,8 +6,10 @@ specification, the plan and the locked limits. They worked concrete cases by han
 the kit's model cards and ran no simulation. A second review of the plan added two cases
 (R1 and R2). The first cut was then reviewed from its netlists, from a function run at tt
 with the read path, wordlines, VLOW and supply currents saved, and from an independent
-scan of every device's voltages in a function run at ff (L1 to L13). Every fix below is
-in the design or the plan, and no limit was eased. Where our fix differs from the one the
+scan of every device's voltages in a function run at ff (L1 to L13). A third review took
+the landed design with its drawn slice, from function runs at tt, ss and ff with every node
+saved, a second scan of every device and a reading of the netlists and the layout script
+(M1 to M7). Every fix below is in the design or the plan, and no limit was eased. Where our fix differs from the one the
 review proposed, the row says so.
 
 The last column names the row, bench or run that covers each finding, and its state in
@@ -231,3 +233,72 @@ pending list in ``signoff/pending`` holds each such item with its reason.
        column subcircuit instanced sixteen times. Not in the review's table: we added it with
        the repairs
      - retention and offset benches
+   * - M1
+     - A read of a stored 0 overstresses MR's oxide
+     - ff, function: SN of a stored 0 fell to -0.093 V as its RWL fell, and MR saw 2.02 V
+       gate to drain against 1.95 V. SN ran on metal 2 for 4.5 um, 0.22 um from RWL
+     - serious
+     - SN rises on a via stack from MR's gate and MW's source to the MIM, 0.537 to
+       0.083 fF to RWL. The device-limit check reports the array's MR as its own class, and
+       the function bench prints the least SN of a stored 0 and MR's largest gate to drain
+       voltage
+     - device_voltage at every corner, array_mr class; the function bench's sn_least_v and mr_gate_drain_v; slice extraction (Layout)
+   * - M2
+     - Write and read wordlines couple
+     - Drawn WWL and RWL side by side, 0.95 fF a slice: an idle WWL dipped 0.33 V below VLOW
+       as RWL fell (-0.333 V at tt). The slice bench lumped the fifteen neighbours' share to
+       VSS
+     - serious
+     - A VSS track between each WWL and RWL, 0.948 to 0.015 fF. The slice bench carries the
+       other fifteen columns' wordline wires coupled line to line, from the slice's
+       extraction. The function bench checks the wordlines over the whole cycle, where TM is
+       steady, and prints the largest excursion of an unwritten WWL from VLOW
+     - device_voltage, thick NMOS class; function at every corner (wordline check); the function bench's wwl_excursion_mv; tests of the wordline check and the slice-wire generator
+   * - M3
+     - Kit registers bootstrap their inner nodes
+     - Every dfxtp_1 of the macro lifted a stack node 0.57 V above VDD at ss (-0.473 V). Own
+       cells: timing_control's window NAND 2.12 V drain to source at ss, data_latch p3 0.33 V
+       above VDD, vlow_switch's sense node 0.08 V above VDDH
+     - serious
+     - Our own register, clock buffer and clock gate in place of every kit cell of the
+       macro, each with a bench at ss and ff (clock to Q, setup, hold, device margin). The
+       stack nodes of timing_control, data_latch and vlow_switch held within the rails.
+       @M3FIX@
+     - device_voltage at every corner, each class printed; rows register_margin, register_clock_to_q, register_setup, register_hold and the four clock_gate rows at ss and ff
+   * - M4
+     - Abutted slices break the deep n-well spacing
+     - Slices at a 9.0 um pitch put their deep n-wells 3.37 um apart, against 6.3 um
+     - serious
+     - The deep n-well runs to the slice's edges, so abutted slices share one. A tile of
+       two slices (column_pair) in the column_slice configuration
+     - drc and lvs of column_pair and column_slice in the column_slice configuration; the
+       planted fault column_slice_no_deep_nwell, caught by lvs
+   * - M5
+     - The slice sees a sixteenth of the VREF error
+     - The slice sampled VREF onto one reference where the macro samples sixteen. REF's
+       riser ran beside WBL (2.75 fF), so sixteen rising WBLs put about 83 fC on VREF. The
+       error was measured against the level at the first read
+     - moderate
+     - REF's riser between a VSS riser and the VSS spine, 0.10 fF to WBL. The slice bench's
+       VREF carries the other fifteen reference networks. The VREF error is taken against
+       VDD at the pin less the reference step. The function pattern writes 0x0000, then
+       0xFFFF, then reads
+     - read_separation; the function bench's vref_net_error_mv and vref_error_mv, pending as vref_after_writes while the net's error passes 10 mV
+   * - M6
+     - The offset figure is taken with a bench strobe
+     - The offset bench drove SAE, PRE_b and CLAMP_b from buf_2 cells. The drawn latch was
+       lopsided (SAE to ZERO_b 0.89 fF, to ONE_b 0.38 fF)
+     - moderate
+     - The offset bench strobes sixteen extracted slices through timing_control and the
+       slice's wires. The sense amplifier is drawn as its own mirror about SAE's riser (0.554
+       and 0.473 fF). With the macro's strobe the latch did not regenerate, so SAE now lasts
+       1.25 ns at tt. The input pair and latch NMOS are doubled and the reference MIM is
+       2.2 um
+     - sense_offset, 30 samples at tt; the offset bench with no mismatch at each corner (Design failures, Sense amplifier)
+   * - M7
+     - VNEG bump over its budget
+     - A write's VNEG bump was 22 mV at tt (VNEG -0.2 V) and 47 mV at ff (VNEG -0.4 V),
+       against a tenth of the hold bias
+     - moderate
+     - VNEG decoupling of 56 um square in place of 36 um (Decoupling)
+     - the function bench's vneg_bump_mv against vneg_allowance_mv at every corner (Decoupling)
