@@ -26,111 +26,10 @@ cload_q1 q1 0 10f
 cload_q2 q2 0 10f
 cload_q3 q3 0 10f
 
+* CLOCK TO Q, SETUP AND HOLD
+.include $ROOT/bench/measure/register.spice
+
 .control
-* Scalars carried from one run to the next are variables: a vector lives in its run's plot
-save v(vdd) v(clk) v(d) v(q)
-
-* CLOCK TO Q
-* D 5 ns ahead of the edge, rising then falling
-tran 3.7p 16n
-let value = v(vdd)[0] / 2
-set half = "$&value"
-meas tran edge when v(clk)=$half rise=1 td=11n
-meas tran rise when v(q)=$half rise=1 td=11n
-let value = rise - edge
-set clock_to_q_rise = "$&value"
-destroy $curplot
-alterparam first = 1
-alterparam second = 0
-reset
-tran 3.7p 16n
-meas tran edge when v(clk)=$half rise=1 td=11n
-meas tran fall when v(q)=$half fall=1 td=11n
-let value = fall - edge
-set clock_to_q_fall = "$&value"
-destroy $curplot
-
-* SETUP AND HOLD
-* A trial passes when Q holds the value taken at 12 ns by 1.1 times its clock to Q and still
-* 3 ns after the edge. Each search halves its interval 10 times, from a failing time to a
-* passing one; the figure is the time between the pins at the passing end. Every run steps
-* 3.7 ps and trial times lie 0.37 ps off the picosecond grid, so that no source edge falls
-* on half a step: such an edge stopped the solver (timestep too small).
-set setup = -1
-set hold = -1
-foreach case 0 1 2 3
-  if $case lt 2
-    set low = -1.00037e-9
-    set high = 2.99971e-9
-  else
-    set low = 7.20029e-9
-    set high = 15.00041e-9
-  end
-  if $case eq 0 or $case eq 2
-    alterparam first = 0
-    alterparam second = 1
-    set target = 1
-    let value = 1.1 * $clock_to_q_rise
-  else
-    alterparam first = 1
-    alterparam second = 0
-    set target = 0
-    let value = 1.1 * $clock_to_q_fall
-  end
-  set allowed = "$&value"
-  set count = 0
-  repeat 11
-    let value = floor(($low + $high) / 2e-12) * 1e-12 + 0.37e-12
-    if $count eq 10
-      let value = $high
-    end
-    set trial = "$&value"
-    if $case lt 2
-      alterparam skew = $trial
-      alterparam back = 47.3n
-    else
-      alterparam skew = 5n
-      alterparam back = $trial
-    end
-    reset
-    tran 3.7p 16n
-    meas tran edge when v(clk)=$half rise=1 td=11n
-    let at = edge + $allowed
-    let late = edge + 3e-9
-    meas tran q_at find v(q) at=$&at
-    meas tran q_late find v(q) at=$&late
-    if $target eq 1
-      let pass = (q_at gt $half) * (q_late gt $half)
-    else
-      let pass = (q_at lt $half) * (q_late lt $half)
-    end
-    if $count eq 10
-      if $case lt 2
-        meas tran pin when v(d)=$half cross=1 td=2.5n
-        let value = edge - pin
-        if value gt $setup
-          set setup = "$&value"
-        end
-      else
-        meas tran pin when v(d)=$half cross=2 td=2.5n
-        let value = pin - edge
-        if value gt $hold
-          set hold = "$&value"
-        end
-      end
-    else
-      if pass
-        set high = "$trial"
-      else
-        set low = "$trial"
-      end
-    end
-    destroy $curplot
-    let value = $count + 1
-    set count = "$&value"
-  end
-end
-
 * DEVICE MARGIN
 * 20 cycles with D at every phase of the clock
 alterparam skew = 5n
@@ -144,30 +43,6 @@ tran 3.7p 230n
 
 .include $ROOT/build/soa/register.spice
 
-.control
 * The registers' and the clock buffer's own devices; the kit pin drivers are the bench's
-let margin = soa_margin_thin_nmos
-set margin_worst = "$soa_worst_thin_nmos"
-if soa_margin_thin_pmos lt margin
-  let margin = soa_margin_thin_pmos
-  set margin_worst = "$soa_worst_thin_pmos"
-end
-let clock_to_q_rise_ns = $clock_to_q_rise * 1e9
-let clock_to_q_fall_ns = $clock_to_q_fall * 1e9
-let clock_to_q_ns = clock_to_q_rise_ns
-if clock_to_q_fall_ns gt clock_to_q_ns
-  let clock_to_q_ns = clock_to_q_fall_ns
-end
-let setup_ns = $setup * 1e9
-let hold_ns = $hold * 1e9
-echo "clock_to_q_rise_ns = $&clock_to_q_rise_ns"
-echo "clock_to_q_fall_ns = $&clock_to_q_fall_ns"
-echo "clock_to_q_ns = $&clock_to_q_ns"
-echo "setup_ns = $&setup_ns"
-echo "hold_ns = $&hold_ns"
-echo "margin_worst: $margin_worst"
-echo "margin_v = $&margin"
-echo "soa_worst: $soa_worst"
-echo "soa_margin_v = $&soa_margin"
-.endc
+.include $ROOT/bench/measure/thin_margin.spice
 .end

@@ -213,4 +213,43 @@ check "wells: worse device keeps the least margin" {[near $result soa_margin_v -
 set result [run measure_wells_no_vlow.sp]
 check "wells: missing VLOW refused" {[refused $result soa_margin_well_v]}
 
+# REGISTER AND CLOCK GATE
+# Each search ends at its passing end, up to one step (3.9 ps setup, 7.6 ps hold) past the window
+proc searched {result name window step} {
+  return [near $result $name [expr {$window + $step / 2.0}] [expr {$step / 2.0 + 0.0005}]]
+}
+set result [run measure_register_a.sp]
+check "register: clock to Q, rising Q worst" {[near $result clock_to_q_rise_ns 0.4 0.001]
+  && [near $result clock_to_q_fall_ns 0.3 0.001] && [near $result clock_to_q_ns 0.4 0.001]}
+check "register: setup, rising D worst" {[searched $result setup_ns 0.25 0.0039]}
+check "register: hold, falling D worst" {[searched $result hold_ns 0.15 0.0076]}
+set result [run measure_register_b.sp]
+check "register: clock to Q, falling Q worst" {[near $result clock_to_q_rise_ns 0.35 0.001]
+  && [near $result clock_to_q_fall_ns 0.45 0.001] && [near $result clock_to_q_ns 0.45 0.001]}
+check "register: setup, falling D worst" {[searched $result setup_ns 0.3 0.0039]}
+check "register: hold, rising D worst" {[searched $result hold_ns 0.2 0.0076]}
+set result [run measure_register_stuck.sp]
+check "register: Q that never moves refused" {[refused $result clock_to_q_ns]}
+set result [run measure_clock_gate_a.sp]
+check "clock gate: delay, rising GCLK worst" {[near $result clock_to_gclk_rise_ns 0.5 0.001]
+  && [near $result clock_to_gclk_fall_ns 0.4 0.001] && [near $result clock_to_gclk_ns 0.5 0.001]}
+check "clock gate: setup, enabling worst" {[searched $result setup_ns 0.3 0.0039]}
+check "clock gate: hold, disabling worst" {[searched $result hold_ns 0.16 0.0076]}
+set result [run measure_clock_gate_b.sp]
+check "clock gate: delay, falling GCLK worst" {[near $result clock_to_gclk_rise_ns 0.35 0.001]
+  && [near $result clock_to_gclk_fall_ns 0.55 0.001] && [near $result clock_to_gclk_ns 0.55 0.001]}
+check "clock gate: setup, disabling worst" {[searched $result setup_ns 0.25 0.0039]}
+check "clock gate: hold, enabling worst" {[searched $result hold_ns 0.22 0.0076]}
+set result [run measure_clock_gate_stuck.sp]
+check "clock gate: GCLK that never rises refused" {[refused $result clock_to_gclk_ns]}
+set result [run measure_thin_margin_nmos.sp]
+check "thin margin: NMOS worst, a kit cell least of all" {[near $result margin_v -0.12 1e-6]
+  && [says $result margin_worst "xtimed.xmn abs(v(a)-v(b))"] && [near $result soa_margin_v -0.3 1e-6]
+  && [says $result soa_worst "xdrive_clk.x0 v(clk)-v(vdd)"]}
+set result [run measure_thin_margin_pmos.sp]
+check "thin margin: PMOS worst" {[near $result margin_v -0.07 1e-6]
+  && [says $result margin_worst "xtimed.xmp v(c)-v(vdd)"]}
+set result [run measure_thin_margin_no_pmos.sp]
+check "thin margin: missing PMOS class refused" {[refused $result margin_v]}
+
 finish
