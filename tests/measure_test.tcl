@@ -252,4 +252,12 @@ check "thin margin: PMOS worst" {[near $result margin_v -0.07 1e-6]
 set result [run measure_thin_margin_no_pmos.sp]
 check "thin margin: missing PMOS class refused" {[refused $result margin_v]}
 
+# DATASHEET READ
+set result [run measure_read.sp]
+check "read: 1's separation at the first strobe" {[near $result separation_one_mv 200 0.01]}
+check "read: 0's separation at the second strobe" {[near $result separation_zero_mv 137.5 0.01]}
+check "read: strobe times from each edge" {[near $result sae_one_ns 2.05 0.001] && [near $result sae_zero_ns 2.55 0.001]}
+set result [run measure_read_one_strobe.sp]
+check "read: missing second strobe refused" {[refused $result separation_zero_mv]}
+
 finish
