@@ -260,4 +260,39 @@ check "read: strobe times from each edge" {[near $result sae_one_ns 2.05 0.001] 
 set result [run measure_read_one_strobe.sp]
 check "read: missing second strobe refused" {[refused $result separation_zero_mv]}
 
+# CHARACTERISATION
+set result [run measure_cell_capacitance.sp]
+check "cell capacitance: three storage nodes" {[near $result c_sn_0v_ff 2.5 0.001]
+  && [near $result c_sn_1v6_ff 3.1 0.001] && [near $result c_sn_1v6_read_ff 4.2 0.001]}
+set result [run measure_cell_capacitance_no_read.sp]
+check "cell capacitance: missing read cell refused" {[refused $result c_sn_1v6_read_ff]}
+set result [run measure_cell_hold.sp]
+check "cell hold: 1's start and droop" {[near $result sn1_start_v 1.72 1e-6] && [near $result sn1_droop_mv 40 0.001]}
+check "cell hold: 0's start and rise" {[near $result sn0_start_v 0.03 1e-6] && [near $result sn0_rise_mv 25 0.001]}
+check "cell hold: gmin current" {[near $result gmin_sn1_fa 0.172 1e-6]}
+set result [run measure_cell_hold_short.sp]
+check "cell hold: run short of the millisecond refused" {[refused $result sn1_droop_mv]}
+set result [run measure_cell_leakage.sp]
+foreach celsius {27 70} scale {1 1.43} {
+  foreach cell {vgs0 vgs2 vgs4 test} channel {2.5 4.9 8.1 0.4} resistor {1.6 0.8 0.4 3.2} {
+    check "cell leakage: $cell channel at $celsius C" {[near $result mw_${cell}_${celsius}c_fa [expr {$channel * 1e9}] 1e5]}
+    set node [expr {($channel + $resistor / $scale) * 1e9}]
+    check "cell leakage: $cell storage node at $celsius C" {[near $result sn_${cell}_${celsius}c_fa $node 1e5]}
+  }
+}
+set result [run measure_cell_leakage_no_test.sp]
+check "cell leakage: missing test-mode transistor refused" {[refused $result mw_test_27c_fa]}
+set result [run measure_cell_write_read.sp]
+check "cell write: levels" {[near $result sn1_write_v 1.7 1e-6] && [near $result sn0_write_v 0.04 1e-6]
+  && [near $result sn0_low_v 0.02 1e-6]}
+check "cell write: time from WWL to SN" {[near $result write_time_ns 0.89437 0.001]}
+check "cell write: WBL edges" {[near $result wbl_rise_ns 0.32 0.001] && [near $result wbl_fall_ns 0.24 0.001]}
+check "cell read: least SN and current" {[near $result sn1_read_v 1.66 1e-6] && [near $result read_current_ua 40 0.01]}
+check "cell read: threshold and overdrive" {[near $result mr_vth_v 0.4688 0.001]
+  && [near $result read_overdrive_v [expr {1.66 - [dict get $result mr_vth_v]}] 2e-5]}
+check "cell read: RBL drops at the strobes" {[near $result rbl1_drop_mv 600 0.1] && [near $result rbl0_drop_mv 24 0.1]}
+check "cell read: 300 mV on RBL" {[near $result rbl1_300mv_ps 600 0.5]}
+set result [run measure_cell_write_read_one_read.sp]
+check "cell read: missing read of the 0 refused" {[refused $result rbl0_drop_mv]}
+
 finish
