@@ -6,10 +6,4 @@ tran 0.1n 60n
 .endc
 .include $ROOT/build/soa/slice.spice
 .include $ROOT/bench/well_junctions.spice
-.control
-meas tran vlow_peak max v(xmacro.xperiphery.vlow)
-echo "soa_worst: $soa_worst"
-echo "soa_margin_v = $&soa_margin"
-echo "soa_margin_well_v = $&soa_margin_well"
-echo "vlow_peak_v = $&vlow_peak"
-.endc
+.include $ROOT/bench/measure/power_up.spice

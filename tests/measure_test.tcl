@@ -295,4 +295,12 @@ check "cell read: 300 mV on RBL" {[near $result rbl1_300mv_ps 600 0.5]}
 set result [run measure_cell_write_read_one_read.sp]
 check "cell read: missing read of the 0 refused" {[refused $result rbl0_drop_mv]}
 
+# POWER-UP ORDERS
+set result [run measure_power_up.sp]
+check "power-up: VLOW peak, later bump" {[near $result vlow_peak_v 0.137 1e-6]}
+check "power-up: device-limit figures" {[near $result soa_margin_v -0.21 1e-6] && [near $result soa_margin_well_v 0.35 1e-6]
+  && [says $result soa_worst "xmacro.xperiphery.xvlow.xmn v(vlow)-v(vneg)"]}
+set result [run measure_power_up_no_vlow.sp]
+check "power-up: missing VLOW refused" {[refused $result vlow_peak_v]}
+
 finish
