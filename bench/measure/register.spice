@@ -1,6 +1,6 @@
 * CLOCK TO Q, SETUP AND HOLD
-* Keep a line above .control: ngspice drops each ' $name' from an included file that begins
-* with .control, taking it for a comment
+* Keep a line above .control: in an included file that begins with .control, ngspice takes
+* an unquoted ' $name' to the end of its line for a comment
 .control
 * Scalars carried from one run to the next are variables: a vector lives in its run's plot
 save v(vdd) v(clk) v(d) v(q)
