@@ -4,6 +4,7 @@
 * power_up_run.spice.
 .option klu
 .csparam vdd_level={vdd} vddh_level={vddh} vneg_level={vneg}
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice

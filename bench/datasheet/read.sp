@@ -1,6 +1,7 @@
 read: a 1 and then a 0 written into row 5 of the slice and read at once, RBL, reference and SAE written for the datasheet
 * KLU, as in the retention bench
 .option klu
+.include $ROOT/bench/reference.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/column.spice
