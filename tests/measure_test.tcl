@@ -21,7 +21,7 @@ proc run {deck} {
   foreach {line name text} [regexp -all -inline -line {^([a-z_0-9]+): (.*)$} $log] {
     dict set result $name $text
   }
-  foreach kind {read trace} {
+  foreach kind {read trace leakage} {
     dict set result $kind [lmap line [regexp -all -inline -line "^$kind \\S.*\$" $log] {lrange $line 1 end}]
   }
   return $result
@@ -302,5 +302,32 @@ check "power-up: device-limit figures" {[near $result soa_margin_v -0.21 1e-6] &
   && [says $result soa_worst "xmacro.xperiphery.xvlow.xmn v(vlow)-v(vneg)"]}
 set result [run measure_power_up_no_vlow.sp]
 check "power-up: missing VLOW refused" {[refused $result vlow_peak_v]}
+
+# MODEL BENCH CAPACITANCE AND LEAKAGE
+set result [run measure_model_capacitance.sp]
+check "model capacitance: at 0 V" {[near $result c_sn_0v_ff 3 0.001]}
+check "model capacitance: reverse-biased by 1.6 V" {[near $result c_sn_1v6_ff 2.1547 0.001]}
+set result [run measure_model_capacitance_no_probe.sp]
+check "model capacitance: missing bias source refused" {[dict get $result failed]}
+set result [run measure_model_leakage.sp]
+check "model leakage: 64 points" {[llength [dict get $result leakage]] == 64}
+set conditions {hold_low hold_high test_low test_high}
+set resistances {1e6 2e6 4e6 0.5e6}
+set levels {-0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8}
+set index 0
+set wrong 0
+foreach level $levels {
+  foreach condition $conditions resistance $resistances {
+    lassign [lindex [dict get $result leakage] $index] name at current
+    if {$name ne $condition || ![string is double -strict $at] || abs($at - $level) > 1e-9
+        || ![string is double -strict $current] || abs($current - $level / $resistance) > 1e-12} {
+      incr wrong
+    }
+    incr index
+  }
+}
+check "model leakage: each condition's current at each level" {!$wrong && ![dict get $result failed]}
+set result [run measure_model_leakage_no_test_high.sp]
+check "model leakage: missing test_high source refused" {[dict get $result failed]}
 
 finish

@@ -20,16 +20,5 @@ vbias bias 0 0
 rbias bias xslice.xcell5_sn 1e12
 iprobe 0 xslice.xcell5_sn dc 0 ac 1
 
-.control
-let omega = 2*pi*1e6
-alter vbias dc = 0
-ac lin 1 1e6 1e6
-let c_zero = real(imag(1/v(xslice.xcell5_sn))/omega*1e15)
-echo "c_sn_0v_ff = $&c_zero"
-alter vbias dc = 1.6
-ac lin 1 1e6 1e6
-let omega = 2*pi*1e6
-let c_one = real(imag(1/v(xslice.xcell5_sn))/omega*1e15)
-echo "c_sn_1v6_ff = $&c_one"
-.endc
+.include $ROOT/bench/measure/model_capacitance.spice
 .end

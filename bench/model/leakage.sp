@@ -24,15 +24,7 @@ vtest_high xtest_high.sn 0 0
 
 .control
 echo "gmin_s = 1e-19"
-foreach level -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8
-  foreach condition hold_low hold_high test_low test_high
-    alter v{$condition} dc = $level
-  end
-  op
-  foreach condition hold_low hold_high test_low test_high
-    let current = -i(v{$condition})
-    echo "leakage $condition $level $&current"
-  end
-end
 .endc
+
+.include $ROOT/bench/measure/model_leakage.spice
 .end
