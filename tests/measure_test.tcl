@@ -21,7 +21,7 @@ proc run {deck} {
   foreach {line name text} [regexp -all -inline -line {^([a-z_0-9]+): (.*)$} $log] {
     dict set result $name $text
   }
-  foreach kind {read trace} {
+  foreach kind {read trace leakage} {
     dict set result $kind [lmap line [regexp -all -inline -line "^$kind \\S.*\$" $log] {lrange $line 1 end}]
   }
   return $result
@@ -212,5 +212,122 @@ check "wells: worse device keeps the least margin" {[near $result soa_margin_v -
   && [says $result soa_worst "a device"]}
 set result [run measure_wells_no_vlow.sp]
 check "wells: missing VLOW refused" {[refused $result soa_margin_well_v]}
+
+# REGISTER AND CLOCK GATE
+# Each search ends at its passing end, up to one step (3.9 ps setup, 7.6 ps hold) past the window
+proc searched {result name window step} {
+  return [near $result $name [expr {$window + $step / 2.0}] [expr {$step / 2.0 + 0.0005}]]
+}
+set result [run measure_register_a.sp]
+check "register: clock to Q, rising Q worst" {[near $result clock_to_q_rise_ns 0.4 0.001]
+  && [near $result clock_to_q_fall_ns 0.3 0.001] && [near $result clock_to_q_ns 0.4 0.001]}
+check "register: setup, rising D worst" {[searched $result setup_ns 0.25 0.0039]}
+check "register: hold, falling D worst" {[searched $result hold_ns 0.15 0.0076]}
+set result [run measure_register_b.sp]
+check "register: clock to Q, falling Q worst" {[near $result clock_to_q_rise_ns 0.35 0.001]
+  && [near $result clock_to_q_fall_ns 0.45 0.001] && [near $result clock_to_q_ns 0.45 0.001]}
+check "register: setup, falling D worst" {[searched $result setup_ns 0.3 0.0039]}
+check "register: hold, rising D worst" {[searched $result hold_ns 0.2 0.0076]}
+set result [run measure_register_stuck.sp]
+check "register: Q that never moves refused" {[refused $result clock_to_q_ns]}
+set result [run measure_clock_gate_a.sp]
+check "clock gate: delay, rising GCLK worst" {[near $result clock_to_gclk_rise_ns 0.5 0.001]
+  && [near $result clock_to_gclk_fall_ns 0.4 0.001] && [near $result clock_to_gclk_ns 0.5 0.001]}
+check "clock gate: setup, enabling worst" {[searched $result setup_ns 0.3 0.0039]}
+check "clock gate: hold, disabling worst" {[searched $result hold_ns 0.16 0.0076]}
+set result [run measure_clock_gate_b.sp]
+check "clock gate: delay, falling GCLK worst" {[near $result clock_to_gclk_rise_ns 0.35 0.001]
+  && [near $result clock_to_gclk_fall_ns 0.55 0.001] && [near $result clock_to_gclk_ns 0.55 0.001]}
+check "clock gate: setup, disabling worst" {[searched $result setup_ns 0.25 0.0039]}
+check "clock gate: hold, enabling worst" {[searched $result hold_ns 0.22 0.0076]}
+set result [run measure_clock_gate_stuck.sp]
+check "clock gate: GCLK that never rises refused" {[refused $result clock_to_gclk_ns]}
+set result [run measure_thin_margin_nmos.sp]
+check "thin margin: NMOS worst, a kit cell least of all" {[near $result margin_v -0.12 1e-6]
+  && [says $result margin_worst "xtimed.xmn abs(v(a)-v(b))"] && [near $result soa_margin_v -0.3 1e-6]
+  && [says $result soa_worst "xdrive_clk.x0 v(clk)-v(vdd)"]}
+set result [run measure_thin_margin_pmos.sp]
+check "thin margin: PMOS worst" {[near $result margin_v -0.07 1e-6]
+  && [says $result margin_worst "xtimed.xmp v(c)-v(vdd)"]}
+set result [run measure_thin_margin_no_pmos.sp]
+check "thin margin: missing PMOS class refused" {[refused $result margin_v]}
+
+# DATASHEET READ
+set result [run measure_read.sp]
+check "read: 1's separation at the first strobe" {[near $result separation_one_mv 200 0.01]}
+check "read: 0's separation at the second strobe" {[near $result separation_zero_mv 137.5 0.01]}
+check "read: strobe times from each edge" {[near $result sae_one_ns 2.05 0.001] && [near $result sae_zero_ns 2.55 0.001]}
+set result [run measure_read_one_strobe.sp]
+check "read: missing second strobe refused" {[refused $result separation_zero_mv]}
+
+# CHARACTERISATION
+set result [run measure_cell_capacitance.sp]
+check "cell capacitance: three storage nodes" {[near $result c_sn_0v_ff 2.5 0.001]
+  && [near $result c_sn_1v6_ff 3.1 0.001] && [near $result c_sn_1v6_read_ff 4.2 0.001]}
+set result [run measure_cell_capacitance_no_read.sp]
+check "cell capacitance: missing read cell refused" {[refused $result c_sn_1v6_read_ff]}
+set result [run measure_cell_hold.sp]
+check "cell hold: 1's start and droop" {[near $result sn1_start_v 1.72 1e-6] && [near $result sn1_droop_mv 40 0.001]}
+check "cell hold: 0's start and rise" {[near $result sn0_start_v 0.03 1e-6] && [near $result sn0_rise_mv 25 0.001]}
+check "cell hold: gmin current" {[near $result gmin_sn1_fa 0.172 1e-6]}
+set result [run measure_cell_hold_short.sp]
+check "cell hold: run short of the millisecond refused" {[refused $result sn1_droop_mv]}
+set result [run measure_cell_leakage.sp]
+foreach celsius {27 70} scale {1 1.43} {
+  foreach cell {vgs0 vgs2 vgs4 test} channel {2.5 4.9 8.1 0.4} resistor {1.6 0.8 0.4 3.2} {
+    check "cell leakage: $cell channel at $celsius C" {[near $result mw_${cell}_${celsius}c_fa [expr {$channel * 1e9}] 1e5]}
+    set node [expr {($channel + $resistor / $scale) * 1e9}]
+    check "cell leakage: $cell storage node at $celsius C" {[near $result sn_${cell}_${celsius}c_fa $node 1e5]}
+  }
+}
+set result [run measure_cell_leakage_no_test.sp]
+check "cell leakage: missing test-mode transistor refused" {[refused $result mw_test_27c_fa]}
+set result [run measure_cell_write_read.sp]
+check "cell write: levels" {[near $result sn1_write_v 1.7 1e-6] && [near $result sn0_write_v 0.04 1e-6]
+  && [near $result sn0_low_v 0.02 1e-6]}
+check "cell write: time from WWL to SN" {[near $result write_time_ns 0.89437 0.001]}
+check "cell write: WBL edges" {[near $result wbl_rise_ns 0.32 0.001] && [near $result wbl_fall_ns 0.24 0.001]}
+check "cell read: least SN and current" {[near $result sn1_read_v 1.66 1e-6] && [near $result read_current_ua 40 0.01]}
+check "cell read: threshold and overdrive" {[near $result mr_vth_v 0.4688 0.001]
+  && [near $result read_overdrive_v [expr {1.66 - [dict get $result mr_vth_v]}] 2e-5]}
+check "cell read: RBL drops at the strobes" {[near $result rbl1_drop_mv 600 0.1] && [near $result rbl0_drop_mv 24 0.1]}
+check "cell read: 300 mV on RBL" {[near $result rbl1_300mv_ps 600 0.5]}
+set result [run measure_cell_write_read_one_read.sp]
+check "cell read: missing read of the 0 refused" {[refused $result rbl0_drop_mv]}
+
+# POWER-UP ORDERS
+set result [run measure_power_up.sp]
+check "power-up: VLOW peak, later bump" {[near $result vlow_peak_v 0.137 1e-6]}
+check "power-up: device-limit figures" {[near $result soa_margin_v -0.21 1e-6] && [near $result soa_margin_well_v 0.35 1e-6]
+  && [says $result soa_worst "xmacro.xperiphery.xvlow.xmn v(vlow)-v(vneg)"]}
+set result [run measure_power_up_no_vlow.sp]
+check "power-up: missing VLOW refused" {[refused $result vlow_peak_v]}
+
+# MODEL BENCH CAPACITANCE AND LEAKAGE
+set result [run measure_model_capacitance.sp]
+check "model capacitance: at 0 V" {[near $result c_sn_0v_ff 3 0.001]}
+check "model capacitance: reverse-biased by 1.6 V" {[near $result c_sn_1v6_ff 2.1547 0.001]}
+set result [run measure_model_capacitance_no_probe.sp]
+check "model capacitance: missing bias source refused" {[dict get $result failed]}
+set result [run measure_model_leakage.sp]
+check "model leakage: 64 points" {[llength [dict get $result leakage]] == 64}
+set conditions {hold_low hold_high test_low test_high}
+set resistances {1e6 2e6 4e6 0.5e6}
+set levels {-0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8}
+set index 0
+set wrong 0
+foreach level $levels {
+  foreach condition $conditions resistance $resistances {
+    lassign [lindex [dict get $result leakage] $index] name at current
+    if {$name ne $condition || ![string is double -strict $at] || abs($at - $level) > 1e-9
+        || ![string is double -strict $current] || abs($current - $level / $resistance) > 1e-12} {
+      incr wrong
+    }
+    incr index
+  }
+}
+check "model leakage: each condition's current at each level" {!$wrong && ![dict get $result failed]}
+set result [run measure_model_leakage_no_test_high.sp]
+check "model leakage: missing test_high source refused" {[dict get $result failed]}
 
 finish
