@@ -236,6 +236,23 @@ Every read of the long pattern counted as a strobe error
   so function_long counted 35 strobe errors where each read had its one pulse. The counts
   are now rounded to whole numbers.
 
+Search variables lost in an included measurement
+  Once moved into an include, the register bench's search lost $case, $high and $allowed
+  and printed void figures ("missing if condition"). In a file whose first line is
+  .control, ngspice reads an unquoted $name as the start of a comment. signoff flattens
+  includes, so its runs never showed it, but the tests and scripts/model.tcl let ngspice
+  read the include. Every include that uses an unquoted $name now starts with a comment line.
+
+A missing margin class would pass silently
+  Had a bench lost its thin PMOS margin, the shared margin pick would still have printed the
+  NMOS one, since ngspice only warns about a missing vector inside an if. Each class is now
+  copied with let first, where a missing vector voids the run.
+
+Power-up and datasheet read decks stopped on the reference step
+  Both stopped on an undefined reference_step once the step moved into its own file
+  (75a0a1e): they take it through the harness without including the file, and neither runs
+  in CI. Both include it now.
+
 Device-limit check keyed by expression alone
   The generated check kept one limit for each voltage expression, so where one pair was the
   gate-drain of one device and the drain-source of another, only the first limit seen was
