@@ -44,6 +44,33 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        kit clkbuf_8 output rose 0.16 V above VDD at ss on its light load. Not landed: the
        own flip-flop alone does not meet the limit, and the macro's other worst nodes
        (decoder outputs, timing_control stacks) stay
+   * - 4
+     - rwl_driver stack swapped, RWL_EN's 40 um NMOS next to RWL and SEL's to VSS, so that the
+       channel's kick as RWL returns lands on the strong RWL_EN driver instead of SEL
+     - function bench at ff and ss on d019418 with the swap, extracted slice, not committed
+     - Not landed. SEL no longer rises, but RWL_EN's rising edge lifts every unselected RWL
+       about 0.1 V above VDD through the 40 um overlap, held only by 3 um PMOS: array_mr
+       -0.073 V at ff and 1 wordline error. The worst figure stayed the late chain, -0.286 V at
+       ff
+   * - 5
+     - rwl_driver drives MN1 and MP1 from a local inverter pair (PMOS 8 um), and the decoder's
+       output PMOS shrinks from 5 to 1.5 um, since SEL then drives only small gates
+     - function bench at tt, ss and ff with attempt 6's delay chains, not committed
+     - Not landed. The local line still rose 0.13 V (tt) to 0.16 V (ff) above VDD, its fast
+       rising edge lifted the newly selected RWL 0.16 V above VDD (array_mr -0.122 V at ff,
+       -0.015 V at tt), and ff counted 1 wordline error. Worst -0.153 V at ff: the unselected
+       drivers' stack nodes at -0.2 V with RWL at VDD
+   * - 6
+     - timing_control's delay stages take their delay from MIMs: the clock delay at minimum L
+       with 12 fF on each node, the strobe-width chain at L 0.35 with 17 fF, matched to the
+       old delays at tt (CLK to CLK_delayed 0.49 ns, SAE 1.26 ns wide). MIMs on CLK_b, read_b,
+       release_b and wwl_enable_b
+     - function bench at the five corners on c0c18cc, extracted slice
+     - -0.169 V at tt, -0.120 at ss, -0.235 at ff, -0.116 at fs, -0.255 at sf, where d019418
+       gave -0.194 V at tt and -0.287 at ff (late chain node 0.29 V above VDD). The chain nodes
+       now stay within 0.06 V of the rails. Worst at tt: SEL5 0.27 V above VDD. Function
+       counts 1 wordline error at ff and sf (WWL0 50.8 and 50.2 mV from VLOW, 49.4 mV on
+       d019418 at ff)
 
 The CI run of fac9487, with the extracted slice, gave -0.473 V at ss and -0.333 V at tt.
 The drawn slice added a worst node at tt: a write wordline held at VLOW dips 0.33 V below it
@@ -58,5 +85,19 @@ What the attempts show
   limit of 0.1 V forward is the tightest.
 - No kit flip-flop meets the limit alone, so swapping kit cells cannot close the row.
 - A repair has to set edge rates and node loads across the periphery: our own register
-  without floating nodes, slower internal clock edges, and gates sized to their loads. It
-  stays pending with the figure of attempt 2.
+  without floating nodes, slower internal clock edges, and gates sized to their loads.
+- A long-channel stage driving a stage like itself kicks its output a third of its input
+  swing past the rail, through half of its own channel. At a given delay the kick scales
+  with L squared, so delays come from MIMs on short channels (attempt 6).
+- rwl_driver's 40 um NMOS next to RWL couples into whichever line is weakest: SEL when its
+  gate is SEL, the unselected RWLs when its gate is RWL_EN, the selected RWL when SEL rises
+  fast. Its stack node floats in every unselected row. The repair we see is a driver with
+  no stack at RWL: an inverter from a small local gate, or one NMOS per row to a foot line
+  that the RWL_EN driver pulls down. Either moves the replica row driver in timing_control.
+- The bench's 0.5 ns steps make some stiff nodes ring after an edge (trapezoidal
+  integration), and the check reads the ringing as a forward junction: vlow_switch SHIFT
+  0.18 V below VNEG at ss with 0.5 ns steps, 0.008 V with 5 ps steps on the cell alone. A
+  0.1 ns step took the same time at tt (12.6 against 12.8 minutes, scratch run on
+  c0c18cc), removed the ringing and left a 0.04 V kick on wwl_driver OUT_B before its
+  edge. The bench is unchanged.
+- The row stays pending with the figures of attempt 6.
