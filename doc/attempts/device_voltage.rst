@@ -69,8 +69,8 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
      - -0.169 V at tt, -0.120 at ss, -0.235 at ff, -0.116 at fs, -0.255 at sf, where d019418
        gave -0.194 V at tt and -0.287 at ff (late chain node 0.29 V above VDD). The chain nodes
        now stay within 0.06 V of the rails. Worst at tt: SEL5 0.27 V above VDD. Function
-       counts 1 wordline error at ff and sf (WWL0 50.8 and 50.2 mV from VLOW, 49.4 mV on
-       d019418 at ff)
+       counts 1 wordline error at ff and sf (WWL0 50.8 and 50.2 mV from VLOW against 50 mV,
+       where d019418 gives 49.4 mV at ff and 50.6 mV at sf)
 
 The CI run of fac9487, with the extracted slice, gave -0.473 V at ss and -0.333 V at tt.
 The drawn slice added a worst node at tt: a write wordline held at VLOW dips 0.33 V below it
