@@ -253,6 +253,33 @@ Power-up and datasheet read decks stopped on the reference step
   (75a0a1e): they take it through the harness without including the file, and neither runs
   in CI. Both include it now.
 
+Long-channel delay stages kick past the rails
+  A long-channel inverter that drives a stage like itself couples its input edge to its
+  output through half its own channel, 0.2 to 0.35 V past a rail, and at a given delay the
+  kick grows with L squared. The L 1 late chain of timing_control put late_a 0.29 V above
+  VDD at tt, and the L 0.5 clock delay put CLK_delayed 0.28 V above VDD at ss. Both chains
+  now have short channels with MIMs that set their delays, matched at tt (c0c18cc).
+
+Trapezoidal ringing read as a forward junction
+  With the function bench's 0.5 ns steps, vlow_switch's SHIFT rang 0.18 V below VNEG at ss
+  and wwl_driver's OUT_B 0.05 V above VDDH, swinging about its final value and dying away.
+  On the cell alone with 5 ps steps SHIFT dips 0.008 V. Not fixed: the bench keeps its
+  steps, so device_voltage carries this error in the thick classes (pending).
+
+Swapped read wordline driver stack lifts the unselected RWLs
+  With RWL_EN's device next to RWL, its rising edge lifted the fifteen unselected RWLs about
+  0.1 V above VDD, each held only by a 3 um PMOS: array_mr -0.073 V and one wordline error
+  at ff (attempt 5). Not landed.
+
+A strong local select line still rises above VDD
+  An 8 um PMOS local driver left the selected row's select 0.13 to 0.16 V above VDD, and its
+  fast rise lifted the newly selected RWL 0.16 V above VDD (array_mr -0.122 V at ff, attempt
+  6). Not landed.
+
+Unselected read wordline stack nodes ratchet below VSS
+  In each unselected rwl_driver the node between the two off 40 um NMOS floats, and each
+  RWL_EN fall leaves it about 0.2 V below VSS, 2.1 V across MN1 at ff. Not fixed (pending).
+
 Device-limit check keyed by expression alone
   The generated check kept one limit for each voltage expression, so where one pair was the
   gate-drain of one device and the drain-source of another, only the first limit seen was

@@ -45,6 +45,16 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        own flip-flop alone does not meet the limit, and the macro's other worst nodes
        (decoder outputs, timing_control stacks) stay
    * - 4
+     - The slice redrawn with VSS tracks between each WWL and RWL and SN on a via stack
+       (commit c4c5c67). Our own register, clock buffer and clock gate in place of every
+       kit cell of the macro, the stack nodes of timing_control, data_latch and vlow_switch
+       held with keepers and MIMs (commit 1c4fa70)
+     - function bench at tt, ss and ff on commit 44a415b, extracted slice
+     - -0.171 V at tt, -0.181 V at ss, -0.235 V at ff. Worst nodes: the decoder's SEL lines
+       0.27 V (tt) and 0.30 V (ff) above VDD, timing_control's clk_delayed 0.28 V above VDD
+       at ss, vlow_switch's shift node 0.26 V below VNEG, wwl_driver's out_b and WWL up to
+       0.16 V above VDDH, and MR of a stored 0 at ff (-0.047 V, array class)
+   * - 5
      - rwl_driver stack swapped, RWL_EN's 40 um NMOS next to RWL and SEL's to VSS, so that the
        channel's kick as RWL returns lands on the strong RWL_EN driver instead of SEL
      - function bench at ff and ss on d019418 with the swap, extracted slice, not committed
@@ -52,15 +62,15 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        about 0.1 V above VDD through the 40 um overlap, held only by 3 um PMOS: array_mr
        -0.073 V at ff and 1 wordline error. The worst figure stayed the late chain, -0.286 V at
        ff
-   * - 5
+   * - 6
      - rwl_driver drives MN1 and MP1 from a local inverter pair (PMOS 8 um), and the decoder's
        output PMOS shrinks from 5 to 1.5 um, since SEL then drives only small gates
-     - function bench at tt, ss and ff with attempt 6's delay chains, not committed
+     - function bench at tt, ss and ff with attempt 7's delay chains, not committed
      - Not landed. The local line still rose 0.13 V (tt) to 0.16 V (ff) above VDD, its fast
        rising edge lifted the newly selected RWL 0.16 V above VDD (array_mr -0.122 V at ff,
        -0.015 V at tt), and ff counted 1 wordline error. Worst -0.153 V at ff: the unselected
        drivers' stack nodes at -0.2 V with RWL at VDD
-   * - 6
+   * - 7
      - timing_control's delay stages take their delay from MIMs: the clock delay at minimum L
        with 12 fF on each node, the strobe-width chain at L 0.35 with 17 fF, matched to the
        old delays at tt (CLK to CLK_delayed 0.49 ns, SAE 1.26 ns wide). MIMs on CLK_b, read_b,
@@ -71,17 +81,6 @@ forward of the body by at most 0.3 V (NMOS) or 0.1 V (PMOS).
        now stay within 0.06 V of the rails. Worst at tt: SEL5 0.27 V above VDD. Function
        counts 1 wordline error at ff and sf (WWL0 50.8 and 50.2 mV from VLOW against 50 mV,
        where d019418 gives 49.4 mV at ff and 50.6 mV at sf)
-
-   * - 4
-     - The slice redrawn with VSS tracks between each WWL and RWL and SN on a via stack
-       (commit c4c5c67). Our own register, clock buffer and clock gate in place of every
-       kit cell of the macro, the stack nodes of timing_control, data_latch and vlow_switch
-       held with keepers and MIMs (commit 1c4fa70)
-     - function bench at tt, ss and ff on commit 44a415b, extracted slice
-     - -0.171 V at tt, -0.181 V at ss, -0.235 V at ff. Worst nodes: the decoder's SEL lines
-       0.27 V (tt) and 0.30 V (ff) above VDD, timing_control's clk_delayed 0.28 V above VDD
-       at ss, vlow_switch's shift node 0.26 V below VNEG, wwl_driver's out_b and WWL up to
-       0.16 V above VDDH, and MR of a stored 0 at ff (-0.047 V, array class)
 
 The CI run of fac9487, with the extracted slice, gave -0.473 V at ss and -0.333 V at tt.
 The drawn slice added a worst node at tt: a write wordline held at VLOW dips 0.33 V below it
@@ -99,7 +98,7 @@ What the attempts show
   without floating nodes, slower internal clock edges, and gates sized to their loads.
 - A long-channel stage driving a stage like itself kicks its output a third of its input
   swing past the rail, through half of its own channel. At a given delay the kick scales
-  with L squared, so delays come from MIMs on short channels (attempt 6).
+  with L squared, so delays come from MIMs on short channels (attempt 7).
 - rwl_driver's 40 um NMOS next to RWL couples into whichever line is weakest: SEL when its
   gate is SEL, the unselected RWLs when its gate is RWL_EN, the selected RWL when SEL rises
   fast. Its stack node floats in every unselected row. The repair we see is a driver with
@@ -111,4 +110,4 @@ What the attempts show
   0.1 ns step took the same time at tt (12.6 against 12.8 minutes, scratch run on
   c0c18cc), removed the ringing and left a 0.04 V kick on wwl_driver OUT_B before its
   edge. The bench is unchanged.
-- The row stays pending with the figures of attempt 6.
+- The row stays pending with the figures of attempt 7.
