@@ -156,12 +156,12 @@ set periphery {
      {xm3a nfet_01v8 2.0 0.5 4.8 REF TAIL XB} {dummy1 nfet_01v8 2.0 0.5 6.2 VSS VSS VSS}}
     {{dummy2 nfet_01v8 2.0 0.5 2.0 VSS VSS VSS} {xm3b nfet_01v8 2.0 0.5 3.4 REF XB TAIL}
      {xm2b nfet_01v8 2.0 0.5 4.8 RBL TAIL XA} {dummy3 nfet_01v8 2.0 0.5 6.2 VSS VSS VSS}}
-    {{xmn nfet_01v8 0.84 0.15 1.4 DATA_b WBL VSS} {xm4 nfet_01v8 8.0 0.3 2.525 ONE_b XA ZERO_b}
+    {{xmn nfet_01v8 0.42 0.15 1.4 DATA_b WBL VSS} {xm4 nfet_01v8 8.0 0.3 2.525 ONE_b XA ZERO_b}
      {xm1a nfet_01v8 1.0 0.15 3.6 SAE VSS TAIL} {xm1b nfet_01v8 1.0 0.15 4.6 SAE TAIL VSS}
      {xm5 nfet_01v8 8.0 0.3 5.675 ZERO_b ONE_b XB}}
     {{xm8 pfet_01v8 0.5 0.15 2.525 SAE ZERO_b VDD} {xm6 pfet_01v8 1.0 0.15 3.575 ONE_b VDD ZERO_b}
      {xm7 pfet_01v8 1.0 0.15 4.625 ZERO_b ONE_b VDD} {xm9 pfet_01v8 0.5 0.15 5.675 SAE VDD ONE_b}
-     {xmp pfet_01v8 1.68 0.15 6.8 DATA_b WBL VDD}}
+     {xmp pfet_01v8 0.84 0.15 6.8 DATA_b WBL VDD}}
     {{xprecharge1 pfet_01v8 1.0 0.15 3.05 PRE_b RBL VDD} {xm10 pfet_01v8 0.5 0.15 4.1 SAE XA XB}
      {xreference1 pfet_01v8 1.0 0.15 5.15 PRE_b VREF REF}}
     {{xprecharge2 pfet_01v8 4.0 0.15 3.05 CLAMP_b RBL VDD} {xm11 pfet_01v8 1.0 0.15 4.1 SAE ONE_b ZERO_b}
