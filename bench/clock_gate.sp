@@ -38,7 +38,8 @@ alterparam first = 0
 alterparam second = 1
 save all
 reset
-tran 3.7p 230n
+* Keep steps of at most 10 ps here: at 37 ps the least margin read 0.4 mV high
+tran 10p 230n
 .endc
 
 .include $ROOT/build/soa/clock_gate.spice

@@ -37,3 +37,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=clock_b}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=CLOCK}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
 T {about 40 fF of clock load} 1140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CCLK model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 210 0 0 {name=l19 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {14 fF pin load: a kit buf_2 driving CLK stays within rails at ff} -60 280 0 0 0.2 0.2 {}

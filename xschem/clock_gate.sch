@@ -61,28 +61,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=Cclock3 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 600 210 0 0 {name=l29 sig_type=std_logic lab=clock3}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {9 fF: clock2 edge kick within rails} 540 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mwriten L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mwriten L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l31 sig_type=std_logic lab=write_b}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l32 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {min} 840 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=Mwritep L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2x: WE setup at ss} 840 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=Mwritep L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l36 sig_type=std_logic lab=WE}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=write_b}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {min} 1140 280 0 0 0.2 0.2 {}
+T {2x: WE setup at ss} 1140 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 240 0 0 {name=Cwrite_b model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 210 0 0 {name=l39 sig_type=std_logic lab=write_b}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {5 fF: WE edge kick within rails} 1440 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mreadn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mreadn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l41 sig_type=std_logic lab=read_b}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l42 sig_type=std_logic lab=RE}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {min, sinks the enable pull-down} -60 520 0 0 0.2 0.2 {}
+T {2x: sinks the enable pull-down} -60 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=Mreadp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l46 sig_type=std_logic lab=RE}
@@ -99,18 +99,18 @@ C {devices/lab_pin.sym} 880 480 0 0 {name=l52 sig_type=std_logic lab=RE}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l53 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {enable pull-up, min} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=Menableb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=Menableb L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l56 sig_type=std_logic lab=write_b}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l57 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {enable pull-up, min} 1140 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=Menablen L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {enable pull-up, 3x: WE setup at ss} 1140 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=Menablen L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l59 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l60 sig_type=std_logic lab=write_b}
 C {devices/lab_pin.sym} 1520 510 0 1 {name=l61 sig_type=std_logic lab=read_b}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {enable pull-down, source on read_b} 1440 520 0 0 0.2 0.2 {}
+T {enable pull-down, source on read_b, 2x} 1440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 720 0 0 {name=Cenable model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l63 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l64 sig_type=std_logic lab=VSS}

@@ -58,10 +58,10 @@ C {devices/lab_pin.sym} 280 240 0 0 {name=l26 sig_type=std_logic lab=clock2}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l27 sig_type=std_logic lab=clock3}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {min, late phase} 240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=Cclock3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=Cclock3 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 210 0 0 {name=l29 sig_type=std_logic lab=clock3}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {9 fF: clock2 edge kick within rails} 540 280 0 0 0.2 0.2 {}
+T {14 fF: clock2 edge kick within rails} 540 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mdatan L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l31 sig_type=std_logic lab=data_b}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l32 sig_type=std_logic lab=D}
@@ -232,12 +232,12 @@ C {devices/lab_pin.sym} 880 1440 0 0 {name=l136 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 920 1470 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1440 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {drives the decoder} 840 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1440 0 0 {name=Moutp L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1440 0 0 {name=Moutp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1410 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 1440 0 0 {name=l140 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l141 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1220 1440 0 1 {name=l142 sig_type=std_logic lab=VDD}
-T {drives the decoder} 1140 1480 0 0 0.2 0.2 {}
+T {drives the decoder, wide: clock to Q at ss} 1140 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1440 0 0 {name=CQ model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1410 0 0 {name=l143 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1500 1470 0 0 {name=l144 sig_type=std_logic lab=VSS}

@@ -7,7 +7,7 @@ save v(vdd) v(clk) v(we) v(gclk)
 
 * CLOCK TO GCLK
 * WE 5 ns ahead of the edge; GCLK rises with the clock and falls with it
-tran 3.7p 20n
+tran 20p 20n
 let value = v(vdd)[0] / 2
 set half = "$&value"
 meas tran edge when v(clk)=$half rise=1 td=11n
@@ -24,9 +24,10 @@ destroy $curplot
 * A trial that enables the edge passes when GCLK is high by 1.1 times its delay and still
 * 3 ns after the edge; one that disables it passes when GCLK stays below a tenth of VDD.
 * Each search halves its interval 10 times, from a failing time to a passing one; the
-* figure is the time between the pins at the passing end. Every run steps 3.7 ps and
-* trial times lie 0.37 ps off the picosecond grid, so that no source edge falls on half a
-* step: such an edge stopped the solver (timestep too small).
+* figure is the time between the pins at the passing end. Every run takes steps of at most
+* 20 ps, which the solver shortens in the edges, and trial times lie 0.37 ps off the
+* picosecond grid, so that no source edge falls on half a step: such an edge stopped the
+* solver (timestep too small).
 set setup = -1
 set hold = -1
 let value = 1.1 * $clock_to_gclk_rise
@@ -63,7 +64,7 @@ foreach case 0 1 2 3
       alterparam back = $trial
     end
     reset
-    tran 3.7p 16n
+    tran 20p 16n
     meas tran edge when v(clk)=$half rise=1 td=11n
     let at = edge + $allowed
     let late = edge + 3e-9

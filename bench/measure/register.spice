@@ -7,7 +7,7 @@ save v(vdd) v(clk) v(d) v(q)
 
 * CLOCK TO Q
 * D 5 ns ahead of the edge, rising then falling
-tran 3.7p 16n
+tran 20p 16n
 let value = v(vdd)[0] / 2
 set half = "$&value"
 meas tran edge when v(clk)=$half rise=1 td=11n
@@ -18,7 +18,7 @@ destroy $curplot
 alterparam first = 1
 alterparam second = 0
 reset
-tran 3.7p 16n
+tran 20p 16n
 meas tran edge when v(clk)=$half rise=1 td=11n
 meas tran fall when v(q)=$half fall=1 td=11n
 let value = fall - edge
@@ -28,9 +28,10 @@ destroy $curplot
 * SETUP AND HOLD
 * A trial passes when Q holds the value taken at 12 ns by 1.1 times its clock to Q and still
 * 3 ns after the edge. Each search halves its interval 10 times, from a failing time to a
-* passing one; the figure is the time between the pins at the passing end. Every run steps
-* 3.7 ps and trial times lie 0.37 ps off the picosecond grid, so that no source edge falls
-* on half a step: such an edge stopped the solver (timestep too small).
+* passing one; the figure is the time between the pins at the passing end. Every run takes
+* steps of at most 20 ps, which the solver shortens in the edges, and trial times lie 0.37 ps
+* off the picosecond grid, so that no source edge falls on half a step: such an edge stopped
+* the solver (timestep too small).
 set setup = -1
 set hold = -1
 foreach case 0 1 2 3
@@ -68,7 +69,7 @@ foreach case 0 1 2 3
       alterparam back = $trial
     end
     reset
-    tran 3.7p 16n
+    tran 20p 16n
     meas tran edge when v(clk)=$half rise=1 td=11n
     let at = edge + $allowed
     let late = edge + 3e-9
