@@ -214,32 +214,32 @@ set result [run measure_wells_no_vlow.sp]
 check "wells: missing VLOW refused" {[refused $result soa_margin_well_v]}
 
 # REGISTER AND CLOCK GATE
-# Each search ends at its passing end, up to one step (3.9 ps setup, 7.6 ps hold) past the window
+# Each search ends at its passing end, up to one step (15.6 ps setup, 30.5 ps hold) past the window
 proc searched {result name window step} {
   return [near $result $name [expr {$window + $step / 2.0}] [expr {$step / 2.0 + 0.0005}]]
 }
 set result [run measure_register_a.sp]
 check "register: clock to Q, rising Q worst" {[near $result clock_to_q_rise_ns 0.4 0.001]
   && [near $result clock_to_q_fall_ns 0.3 0.001] && [near $result clock_to_q_ns 0.4 0.001]}
-check "register: setup, rising D worst" {[searched $result setup_ns 0.25 0.0039]}
-check "register: hold, falling D worst" {[searched $result hold_ns 0.15 0.0076]}
+check "register: setup, rising D worst" {[searched $result setup_ns 0.25 0.0156]}
+check "register: hold, falling D worst" {[searched $result hold_ns 0.15 0.0305]}
 set result [run measure_register_b.sp]
 check "register: clock to Q, falling Q worst" {[near $result clock_to_q_rise_ns 0.35 0.001]
   && [near $result clock_to_q_fall_ns 0.45 0.001] && [near $result clock_to_q_ns 0.45 0.001]}
-check "register: setup, falling D worst" {[searched $result setup_ns 0.3 0.0039]}
-check "register: hold, rising D worst" {[searched $result hold_ns 0.2 0.0076]}
+check "register: setup, falling D worst" {[searched $result setup_ns 0.3 0.0156]}
+check "register: hold, rising D worst" {[searched $result hold_ns 0.2 0.0305]}
 set result [run measure_register_stuck.sp]
 check "register: Q that never moves refused" {[refused $result clock_to_q_ns]}
 set result [run measure_clock_gate_a.sp]
 check "clock gate: delay, rising GCLK worst" {[near $result clock_to_gclk_rise_ns 0.5 0.001]
   && [near $result clock_to_gclk_fall_ns 0.4 0.001] && [near $result clock_to_gclk_ns 0.5 0.001]}
-check "clock gate: setup, enabling worst" {[searched $result setup_ns 0.3 0.0039]}
-check "clock gate: hold, disabling worst" {[searched $result hold_ns 0.16 0.0076]}
+check "clock gate: setup, enabling worst" {[searched $result setup_ns 0.3 0.0156]}
+check "clock gate: hold, disabling worst" {[searched $result hold_ns 0.16 0.0305]}
 set result [run measure_clock_gate_b.sp]
 check "clock gate: delay, falling GCLK worst" {[near $result clock_to_gclk_rise_ns 0.35 0.001]
   && [near $result clock_to_gclk_fall_ns 0.55 0.001] && [near $result clock_to_gclk_ns 0.55 0.001]}
-check "clock gate: setup, disabling worst" {[searched $result setup_ns 0.25 0.0039]}
-check "clock gate: hold, enabling worst" {[searched $result hold_ns 0.22 0.0076]}
+check "clock gate: setup, disabling worst" {[searched $result setup_ns 0.25 0.0156]}
+check "clock gate: hold, enabling worst" {[searched $result hold_ns 0.22 0.0305]}
 set result [run measure_clock_gate_stuck.sp]
 check "clock gate: GCLK that never rises refused" {[refused $result clock_to_gclk_ns]}
 set result [run measure_thin_margin_nmos.sp]

@@ -27,7 +27,7 @@ destroy $curplot
 
 * SETUP AND HOLD
 * A trial passes when Q holds the value taken at 12 ns by 1.1 times its clock to Q and still
-* 3 ns after the edge. Each search halves its interval 10 times, from a failing time to a
+* 3 ns after the edge. Each search halves its interval 8 times, from a failing time to a
 * passing one; the figure is the time between the pins at the passing end. Every run takes
 * steps of at most 20 ps, which the solver shortens in the edges, and trial times lie 0.37 ps
 * off the picosecond grid, so that no source edge falls on half a step: such an edge stopped
@@ -55,9 +55,9 @@ foreach case 0 1 2 3
   end
   set allowed = "$&value"
   set count = 0
-  repeat 11
+  repeat 9
     let value = floor(($low + $high) / 2e-12) * 1e-12 + 0.37e-12
-    if $count eq 10
+    if $count eq 8
       let value = $high
     end
     set trial = "$&value"
@@ -80,7 +80,7 @@ foreach case 0 1 2 3
     else
       let pass = (q_at lt $half) * (q_late lt $half)
     end
-    if $count eq 10
+    if $count eq 8
       if $case lt 2
         meas tran pin when v(d)=$half cross=1 td=2.5n
         let value = edge - pin

@@ -1,7 +1,7 @@
 clock gate timing against a gate with a known window, rising GCLK and enabling worst
 * Expected: delay 0.50 ns rising and 0.40 ns falling, setup 0.30 ns enabling and 0.20 ns
 * disabling, hold 0.08 ns enabling and 0.16 ns disabling; each search ends up to one step
-* (3.9 ps setup, 7.6 ps hold) past its window
+* (15.6 ps setup, 30.5 ps hold) past its window
 .param vdd=1.8
 .param skew=5n first=0 second=1 back=47.3n
 .param delay_rise=0.5n delay_fall=0.4n
