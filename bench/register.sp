@@ -38,7 +38,8 @@ alterparam first = 0
 alterparam second = 1
 save all
 reset
-* Keep steps of at most 10 ps here: at 37 ps the least margin read 0.4 mV high
+* Keep steps of at most 10 ps here: against 3.7 ps, the least margin read up to 4 mV high
+* at 37 ps and up to 2 mV at 10 ps, where a sharp overshoot sets it
 tran 10p 230n
 .endc
 
