@@ -263,7 +263,11 @@ pending list in ``signoff/pending`` holds each such item with its reason.
      - Our own register, clock buffer and clock gate in place of every kit cell of the
        macro, each with a bench at ss and ff (clock to Q, setup, hold, device margin). The
        stack nodes of timing_control, data_latch and vlow_switch held within the rails.
-       @M3FIX@
+       timing_control's delays come from MIMs on short channels. The clock gate's enable
+       path is two to three times wider (setup 1.317 to 0.483 ns at ss), and a 14 fF MIM on
+       the clock buffer's pin takes the pin driver's overshoot. device_voltage stays pending
+       (Device voltage attempts): the selected SEL rises 0.27 to 0.32 V above VDD as RWL
+       returns, and the unselected rwl_driver stack nodes float below VSS
      - device_voltage at every corner, each class printed; rows register_margin, register_clock_to_q, register_setup, register_hold and the four clock_gate rows at ss and ff
    * - M4
      - Abutted slices break the deep n-well spacing

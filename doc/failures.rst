@@ -253,6 +253,27 @@ Power-up and datasheet read decks stopped on the reference step
   (75a0a1e): they take it through the harness without including the file, and neither runs
   in CI. Both include it now.
 
+Clock gate setup over its row at ss
+  The clock gate's enable path was all minimum size with a 9 fF MIM on enable, so WE took
+  0.81 ns to reach enable at ss while the latch closes 0.31 ns after the CLK pin's edge:
+  1.317 ns of setup against 1 ns. The WE inverter, the enable pull-up and pull-down and the
+  read_b sink are two to three times wider: 0.483 ns at ss (b93d266).
+
+Register margin lost to the pin driver's overshoot
+  The kit buf_2 that drives CLK lifted it 83 mV above VDD at the start of each falling edge,
+  with only the clock buffer's 3 fF input to load it, so the buffer's first NMOS saw 1.97 V
+  gate to source at ff (-0.023 V). A 14 fF MIM on the clock buffer's CLK pin and a 14 fF
+  clock3 MIM in the register bring the margin to +0.012 V at ff. A 35 fF pin MIM, tried
+  first, cost 132 ps of clock to Q at ss (1.253 ns against 1.2), so the pin MIM is 14 fF and
+  the register's Q pull-up 1.5 um.
+
+Register benches too slow for CI
+  The register and clock gate benches stepped 3.7 ps through 40 search trials and took 4 and
+  7 to 8.5 minutes a run; clock_gate ran past its 10-minute limit on a loaded machine. The
+  trials now step 20 ps and halve 8 times, and the margin run steps 10 ps: about 1 to 2
+  minutes a run. Against 3.7 ps, clock to Q reads 2.5 ps high with 20 ps steps and the
+  margin up to 2 mV high with 10 ps steps.
+
 Long-channel delay stages kick past the rails
   A long-channel inverter that drives a stage like itself couples its input edge to its
   output through half its own channel, 0.2 to 0.35 V past a rail, and at a given delay the
