@@ -12,9 +12,7 @@ function: supply ramp, lone 1 and lone 0, a 0 read after its write, test mode en
 + @m.xmacro.xperiphery.xvlow.xmvss.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
-* Steps of at most 0.1 ns: with 0.5 ns, stiff nodes rang after an edge and the device-limit
-* check read the ringing as a forward junction. The run takes no longer
-tran 0.1n $&t_stop
+tran 0.5n $&t_stop
 .endc
 
 .include $ROOT/build/vectors/function.checks.spice
