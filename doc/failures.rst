@@ -284,8 +284,10 @@ Long-channel delay stages kick past the rails
 Trapezoidal ringing read as a forward junction
   With the function bench's 0.5 ns steps, vlow_switch's SHIFT rang 0.18 V below VNEG at ss
   and wwl_driver's OUT_B 0.05 V above VDDH, swinging about its final value and dying away.
-  On the cell alone with 5 ps steps SHIFT dips 0.008 V. Not fixed: the bench keeps its
-  steps, so device_voltage carries this error in the thick classes (pending).
+  On the cell alone with 5 ps steps SHIFT dips 0.008 V. A function run at 0.1 ns steps took
+  no longer at tt, but it holds 2.3 GB by its end, and five of them beside the crossings ran
+  the machine's 23 GB out: the kernel killed two. The bench keeps its 0.5 ns steps, so
+  device_voltage carries this error in the thick classes (pending).
 
 Swapped read wordline driver stack lifts the unselected RWLs
   With RWL_EN's device next to RWL, its rising edge lifted the fifteen unselected RWLs about
