@@ -238,17 +238,18 @@ sf      35.7             45.6             0.77           0.65           0.78    
 Area
 ----
 
-The drawn column slice is 9.0 um by 112.6 um (1,014 um2), DRC clean and LVS matched.
-Sixteen slices side by side take 144.0 um by 112.6 um (16,219 um2). The periphery is not
-drawn, and we estimate it from its device count.
+The drawn column slice is 9.0 um by 119.5 um at its pitch, DRC clean and LVS matched, and
+sixteen slices side by side take 144.8 um by 119.5 um (17,297 um2) with the n-well's
+overhang at the two ends. The periphery is not drawn, and we estimate it from its device
+count (netlists of commit 9c68993).
 
 - Thin-oxide devices at the drawn slice's own density. The slice's periphery holds 17
   transistors in 9.0 um by 39.4 um (rows from the sense pair to the clamps), 20.9 um2
   each. This density is loose, since no two devices share a diffusion yet (Layout).
 - Thick-oxide devices at twice that, 41.7 um2 each, for their wider spacings and their
   isolated wells. No thick-oxide periphery is drawn yet, so this factor is an assumption.
-- Kit cells at their LEF size.
-- The small MIMs of the wordline drivers and the VLOW switch sit above their devices.
+- The small MIMs of the registers, the latches, the drivers and timing_control (477 in
+  all) sit above their devices.
 - The decoupling MIMs (Decoupling) at their drawn plates with 1.2 um of spacing round
   each.
 
@@ -260,33 +261,31 @@ drawn, and we estimate it from its device count.
      - Area (um2)
    * - Core, drawn
      - 16 column slices
-     - 16,219
+     - 17,297
    * - Thin-oxide periphery
-     - 634 devices (row_decoder 88, rwl_driver 16 x 4, wwl_driver 16 x 7,
-       vlow_switch 4, timing_control 110, data_latch 16 x 16)
-     - 13,225
+     - 1,427 devices (registers 22 x 32, data_latch 16 x 19, timing_control 119,
+       wwl_driver 16 x 7, row_decoder 88, rwl_driver 16 x 4, clock_gate 28,
+       clock_buffer 4, vlow_switch 4)
+     - 29,824
    * - Thick-oxide periphery
-     - 201 devices (wwl_driver 16 x 11, vlow_switch 25)
-     - 8,385
-   * - Kit cells
-     - 22 dfxtp_1, 16 inv_1, clkbuf_8, dlclkp_2, or2b_1
-     - 541
+     - 203 devices (wwl_driver 16 x 11, vlow_switch 27)
+     - 8,465
    * - Decoupling MIMs
-     - VDD 45 um, VDDH 10 um, VNEG 36 um, VREF 80 um squares (9,821 um2 of plate)
-     - 10,237
+     - VDD 45 um, VDDH 10 um, VNEG 56 um, VREF 80 um squares (11,661 um2 of plate)
+     - 12,125
    * - Macro, MIMs beside the core
      -
-     - about 48,600
+     - about 67,700
    * - Macro, MIMs above the periphery
      -
-     - about 38,400
+     - about 55,600
 
-The MIMs can sit above the periphery only where metal 3 and metal 4 are free there, and
-the drawn slice's periphery routes on metal 3. They cannot sit above the array, whose
-cells hold their own MIMs. The deep n-wells of two abutted slices lie 3.4 um apart, under
-the 6.3 um that the kit asks, so the macro needs one deep n-well under all sixteen write
-p-well strips (pending). The estimate takes the slices at their drawn width. The
-self-test sequencer, routed on its own, is 132.9 um square (8,971 um2 of cells).
+Our own registers, which replaced the kit flip-flops to keep every node within the kit's
+limits, take half of the thin-oxide periphery. The MIMs can sit above the periphery only
+where metal 3 and metal 4 are free there, and the drawn slice's periphery routes on metal
+3. They cannot sit above the array, whose cells hold their own MIMs. The deep n-well runs to
+the slice's edges, so the sixteen slices share one. The self-test sequencer, routed on its
+own, is 132.9 um square (8,971 um2 of cells).
 
 Results against the specification
 ---------------------------------
