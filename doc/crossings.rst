@@ -14,21 +14,17 @@ Target                        Configuration                               Benche
 ``make mismatch_hold``        signoff/crossings/mismatch_hold.toml        retention
 ============================  ==========================================  ===================
 
-Both runs are on the schematic, made before the column slice was drawn, so retention and
-testmode ran on the schematic slice (periphery, column 0 and the other columns as loads),
-access on the schematic macro and offset on 16 schematic columns. The kit cells are
-simulated from their extracted layout, as in the main configuration. Both configurations are
-of kind models with no Liberty, as is the main one, because kind analog fails every drawn
-check while no cell has a layout.
+Both runs simulate the drawn column slice as extracted (capacitance only) inside the
+schematic periphery, as the main configuration does: retention and testmode on the slice
+bench (periphery, column 0 and the other fifteen columns on the drawn wires), access on the
+macro and offset on sixteen extracted slices strobed by timing_control. Both configurations
+are of kind models with no Liberty, as is the main one, because the periphery has no layout.
 
-The runs were made on 2026-12-23 at commit c252130 of the crossings branch, whose circuits,
-benches and vectors are those of commit 0aa72cc. ``make crossings`` ran from 08:42 to
-09:14 UTC and ``make mismatch_hold`` from 09:14 to 09:24 UTC, each with ``JOBS=3``.
-
-The slice is now drawn, and every macro and slice bench simulates its extraction. The
-crossings and the mismatch run have not been made again on it, so the figures below are
-those of the schematic slice with the estimated bitline wires, the plan's decoupling, the
-2.2 um reference MIM and the first precharge release. The pending list says so.
+``make mismatch_hold`` ran on 2026-12-24 from 00:23 to 00:38 UTC on commit d27e301, with
+``JOBS=4`` beside other jobs. ``make crossings`` ran from 00:57 to 01:21 UTC on commit
+9c68993, with ``JOBS=8`` and three function runs beside it for its first half. Between the
+two, the write bitline driver was halved and the register, clock gate and timing_control
+delays were resized (Design failures); the hold with mismatch was not run again after them.
 
 Crossings
 ---------
@@ -63,7 +59,7 @@ conditions:
 Results
 -------
 
-All figures are from the ``make crossings`` run above, on the schematic.
+All figures are from the ``make crossings`` run above.
 
 ==================  ==============  ======  ===========  ===========  =========  ===========  ===========
 Crossing            read_access     Access  Separation   Separation   Retention  SN droop     SN rise
@@ -71,20 +67,20 @@ Crossing            read_access     Access  Separation   Separation   Retention 
 ==================  ==============  ======  ===========  ===========  =========  ===========  ===========
 Limit               at most 5       0       at least     at least     0
                                             100          100
-typical             2.750           0       560.0        169.0        0          17.7         28.2
-slow_cold           3.606           0       603.8        174.7        0          5.4          9.0
-fast_hot_low        2.598           0       486.1        178.3        0          54.7         64.5
-slow_passives_low   3.554           0       608.7        176.0        0          6.4          12.7
-fast_passives_high  2.247           0       521.9        159.4        0          50.8         56.3
-slow_wide_rails     3.601           0       606.1        174.8        0          5.5          9.7
-fast_narrow_rails   2.226           0       515.6        168.2        0          59.5         63.5
-fs_low_vddh         2.991           0       645.4        173.1        0          2.4          2.7
-sf_high_vddh        2.634           0       471.0        161.9        0          174.3        107.7
+typical             2.971           0       440.3        308.4        0          15.3         20.1
+slow_cold           3.907           0       471.4        314.4        0          4.7          6.2
+fast_hot_low        2.825           0       374.1        308.8        0          47.4         48.4
+slow_passives_low   3.752           0       471.1        311.2        0          5.6          7.5
+fast_passives_high  2.524           0       413.2        304.6        0          44.9         43.9
+slow_wide_rails     3.906           0       476.4        314.4        0          4.8          6.5
+fast_narrow_rails   2.420           0       395.1        305.3        0          51.3         47.3
+fs_low_vddh         3.267           0       506.7        310.3        0          2.1          1.6
+sf_high_vddh        2.767           0       373.3        300.4        0          151.5        89.1
 ==================  ==============  ======  ===========  ===========  =========  ===========  ===========
 
-Every access and retention row is met at every crossing. The least separation is that of a
-0 at fast_passives_high (159.4 mV), 2.6 mV below the least of the five specification
-corners in the CI run whose figures the README gives (162 mV at sf).
+Every access and retention row is met at every crossing. With the reference 0.33 V below
+VDD the least separation is that of a 0 at sf_high_vddh (300.4 mV), and the least of a 1 is
+373.3 mV at the same crossing.
 
 The testmode bench, at each crossing's own rails and temperature:
 
@@ -92,19 +88,21 @@ The testmode bench, at each crossing's own rails and temperature:
 Crossing            Normal rate   Test rate     Droop ratio  Errors  Row met
                     (mV/ms)       (mV/ms)       (limit 10)
 ==================  ============  ============  ===========  ======  ========
-typical             0.950         27.6          29.1         0       yes
-slow_cold           0.0223        0.918         41.1         0       yes
-fast_hot_low        1.63          350           215          0       yes
-slow_passives_low   0.0266        1.09          40.9         0       yes
-fast_passives_high  1.45          327           226          0       yes
-slow_wide_rails     0             0.218         none         voided  no
-fast_narrow_rails   56.7          1021          18.0         0       yes
-fs_low_vddh         0.00106       0.0471        44.2         0       yes
-sf_high_vddh        166           2827          17.0         0       yes
+typical             0.809         23.6          29.1         0       yes
+slow_cold           0.0191        0.782         40.9         0       yes
+fast_hot_low        1.40          300           214          0       yes
+slow_passives_low   0.0213        0.900         42.3         0       yes
+fast_passives_high  1.27          285           225          0       yes
+slow_wide_rails     0             0.188         none         0       no figure
+fast_narrow_rails   48.2          876           18.2         0       yes
+fs_low_vddh         0             0.0412        none         0       no figure
+sf_high_vddh        142           2459          17.3         0       yes
 ==================  ============  ============  ===========  ======  ========
 
-The deck's gmin floor is 8e-5 mV/ms at every crossing. The fs_low_vddh normal rate is 13
-times that floor, just above the deck's factor of 10.
+The deck's gmin floor is 8e-5 to 9e-5 mV/ms at every crossing. At slow_wide_rails and
+fs_low_vddh, both at 0 C with VNEG at -0.4 V, SN did not move in the normal-mode hold, so
+the deck prints no ratio and the row has no figure there (pending). function_testmode, the
+test-mode entry and exit, has 0 errors at all nine.
 
 Sense amplifier offset, 30 fixed-seed samples at each of two crossings:
 
@@ -112,29 +110,28 @@ Sense amplifier offset, 30 fixed-seed samples at each of two crossings:
 Crossing      Mean (mV)   Sigma (mV)   Mean less    Mean plus    Least (mV)  Greatest (mV)  Met
                                        3 sigma      3 sigma
 ============  ==========  ===========  ===========  ===========  ==========  =============  =======
-slow_cold     -2.70       8.35         -27.75       22.36        -19.79      13.17          yes
-fast_hot_low  0.94        8.55         -24.72       26.59        -15.03      17.81          yes
+slow_cold     14.78       1.04         11.66        17.91        12.60       16.60          yes
+fast_hot_low  5.33        4.88         -9.33        19.98        -4.10       16.42          yes
 ============  ==========  ===========  ===========  ===========  ==========  =============  =======
 
-The row's limit is 30 mV either way. At slow_cold the lower bound is 2.3 mV inside it.
+The row's limit is 30 mV either way. At slow_cold the samples hardly spread: the threshold
+sits near +14.8 mV in all thirty, so a systematic term there outweighs the mismatch. We have
+not traced it; the datasheet gives the tt figure of the main configuration.
 
 Failures
 --------
 
-testmode at slow_wide_rails
-  SN did not move in the normal-mode hold. Both finds read 1.676687 V, so the normal rate is
-  0, while the test-mode rate is 0.218 mV/ms. The deck computes the ratio before its gmin
-  test, so ngspice stopped on a divide by zero and signoff voided the run. Both rows of the
-  bench (test_mode_droop and function_testmode) lost their figures there, although the deck
-  had printed 0 errors. With VNEG at -0.4 V at ss and 0 C, MW's normal-mode leakage is
-  below what the deck resolves at a gmin of 1e-18 S, so moving the division under the gmin
-  test would still leave the row without a figure at this crossing. No figure of the run
-  shows the test mode or the wordlines failing there. Both rows are listed in
-  signoff/pending.
+testmode at slow_wide_rails and fs_low_vddh
+  SN did not move in the normal-mode hold, so the normal rate is 0 against 0.188 and
+  0.041 mV/ms in test mode, and the deck, which divides only past its gmin test, prints no
+  ratio. signoff counts a run without a figure as failed, so test_mode_droop fails at both
+  crossings while the deck printed 0 errors. With VNEG at -0.4 V at 0 C, MW's normal-mode
+  leakage is below what the deck resolves at a gmin of 1e-18 S. No figure of either run
+  shows the test mode or the wordlines failing. The row is listed in signoff/pending.
 
-``make crossings`` ended in SIGNOFF FAIL, with 5 of its 7 rows met, and
-``make mismatch_hold`` in SIGNOFF PASS. The crossings run was made before the two pending
-rows were added, and has not been run again with them.
+``make crossings`` ended in SIGNOFF FAIL with 6 of its 8 items met: test_mode_droop above,
+and the pending row function_testmode, which now passes at every crossing and which we
+have taken off the list since. ``make mismatch_hold`` ended in SIGNOFF PASS.
 
 Hold with mismatch at sf
 ------------------------
@@ -147,24 +144,24 @@ every one did.
 Sample  Separation   Separation   Errors  SN droop     SN rise
         of a 1 (mV)  of a 0 (mV)          of a 1 (mV)  of a 0 (mV)
 ======  ===========  ===========  ======  ===========  ===========
-1       454.2        154.0        0       183.6        107.4
-2       473.6        162.9        0       242.1        121.0
-3       465.4        160.6        0       225.8        116.5
-4       475.5        161.0        0       166.5        104.4
-5       475.4        160.3        0       135.3        93.8
-6       459.4        161.6        0       169.8        103.6
-7       482.7        163.5        0       152.7        99.2
-8       484.1        163.9        0       210.5        113.7
-9       475.9        164.0        0       263.8        125.5
-10      472.8        163.9        0       149.2        98.4
-Mean    471.9        161.6                189.9        108.4
-Least   454.2        154.0                135.3        93.8
-Sigma   9.6          3.0                  43.4         10.5
+1       332.7        306.4        0       115.2        75.2
+2       331.9        304.0        0       121.1        75.8
+3       332.6        307.2        0       127.6        78.6
+4       351.8        308.4        0       79.3         59.8
+5       336.8        309.3        0       201.9        97.8
+6       338.3        305.0        0       134.8        81.1
+7       328.5        302.1        0       140.3        82.7
+8       322.6        306.5        0       126.3        78.9
+9       328.8        304.3        0       128.0        78.7
+10      312.4        306.8        0       180.5        93.5
+Mean    331.6        306.0                135.5        80.2
+Least   312.4        302.1                79.3         59.8
+Sigma   10.3         2.2                  34.1         10.3
 ======  ===========  ===========  ======  ===========  ===========
 
-Sigma is that of the sample. The least separation, 154.0 mV for a 0 in sample 1, is 54 mV
-above the limit. The droop of a 1 spreads from 135 to 264 mV across the samples, yet its
-separation stays above 450 mV.
+Sigma is that of the sample. The least separation, 302.1 mV for a 0 in sample 7, is 202 mV
+above the limit. The droop of a 1 spreads from 79 to 202 mV across the samples, and its
+least separation, 312.4 mV in sample 10, follows the largest droops.
 
 Not run
 -------
@@ -173,22 +170,22 @@ Not run
   writes are those of the access pattern alone (one word of ones and one of zeros), and the
   device-voltage row was not judged.
 - offset at the seven other crossings.
-- Any crossing on an extracted column.
+- The hold with mismatch after the write driver and register changes of 9c68993.
 
 Wall times
 ----------
 
-Three ngspice processes at a time, beside other jobs on the machine (load 4 to 5 on eight
-cores). Run times are from each run's deck and log (seconds).
+Run times are from each run's deck and log (seconds), beside other jobs on the machine.
 
 ========================  =========  ====  ===========  ========
 Target                    Bench      Runs  Longest run  All runs
 ========================  =========  ====  ===========  ========
-``make crossings``        access     9     54           455
-``make crossings``        retention  9     183          1545
-``make crossings``        testmode   9     31           224
-``make crossings``        offset     60    69           3471
-``make mismatch_hold``    retention  10    179          1579
+``make crossings``        access     9     148          1213
+``make crossings``        retention  9     459          3702
+``make crossings``        testmode   9     68           510
+``make crossings``        offset     60    139          5915
+``make mismatch_hold``    retention  10    330          2958
 ========================  =========  ====  ===========  ========
 
-``make crossings`` took 32.0 minutes and ``make mismatch_hold`` 10.2 minutes.
+``make crossings`` took 24.4 minutes with ``JOBS=8`` and ``make mismatch_hold`` 15.3
+minutes with ``JOBS=4``.
