@@ -21,22 +21,22 @@ scripts/layout_plot.py.
 Floorplan
 ~~~~~~~~~
 
-The slice is 9.0 um wide at its pitch and 114.1 um tall. Its n-well runs 0.4 um past each
-long edge, so its drawn box is 9.8 um wide, 1,118.5 um2, which is the area that sign-off
-prints (1,027.2 um2 at the pitch). Wordlines run across it on met2 and the bitlines along it
-on met1, so sixteen slices abut side by side in the macro, 144.8 um by 114.1 um.
+The slice is 9.0 um wide at its pitch and 119.5 um tall. Its n-well runs 0.4 um past each
+long edge, so its drawn box is 9.8 um wide, 1,170.6 um2 (1,075.1 um2 at the pitch).
+Wordlines run across it on met2 and the bitlines along it on met1, so sixteen slices abut
+side by side in the macro, 144.8 um by 119.5 um.
 
 ======================================  ============  ===========  ==========================
 Block                                   Width (um)    Height (um)  Contents
 ======================================  ============  ===========  ==========================
 Cell array                              9.0           66.7         16 rows at a 4.0 um pitch
 Bitline landing                         9.0           1.9          RBL and WBL onto met2
-Sense input pair                        9.0           11.4         A B over B A, 4 dummies
-Sense latch NMOS, tail, WBL driver      9.0           10.2         XM4, XM1 in two halves, XM5, MN
-Sense latch PMOS, WBL driver PMOS       9.0           5.4          XM8, XM6, XM7, XM9, MP
+Sense input pair                        9.0           13.4         A B over B A, 4 dummies
+Sense latch NMOS, tail, WBL driver      9.0           14.2         XM4, XM1 in two halves, XM5, MN
+Sense latch PMOS, WBL driver PMOS       9.0           4.7          XM8, XM6, XM7, XM9, MP
 Reset, precharge, reference switches    9.0           6.2          W 1 PMOS, XM10 between them
 Clamp switches, output reset            9.0           7.7          two W 4 PMOS, XM11 between them
-Reference capacitor                     9.0           4.6          2.4 by 2.4 um MIM
+Reference capacitor                     9.0           4.6          2.2 by 2.2 um MIM
 ======================================  ============  ===========  ==========================
 
 - Each cell row holds MR at the left, the RBL line, and MW. Its 3 by 3 um MIM sits above
@@ -65,8 +65,10 @@ Reference capacitor                     9.0           4.6          2.4 by 2.4 um
   precharge facing the reference switch in each PMOS row, and XM10 and XM11 on the axis.
   The risers come in pairs about it: ZERO_b and ONE_b, XA and XB, and TAIL on both sides of
   SAE.
-- Each half of the input pair is W 1 um. The two halves of XM2 sit on one diagonal of the
-  2 by 2 group and those of XM3 on the other.
+- Each half of the input pair is W 2 um, and XM4 and XM5 are W 8 um, since these four set
+  the offset (Design failures). The two halves of XM2 sit on one diagonal of the 2 by 2
+  group and those of XM3 on the other. The WBL driver is W 0.42 and 0.84 um, so that its
+  edges move the idle write wordlines less.
 - REF's riser runs between a VSS riser and the VSS spine, away from WBL's. RBL's riser has
   beside it a column that holds a VSS riser, DATA_b's and VREF's, so that no latch riser
   sees RBL across the gap.
@@ -105,8 +107,8 @@ under 0.011 fF.
 Extracted coupling
 ~~~~~~~~~~~~~~~~~~
 
-The slice before this revision (the CI run of 87e2f3b) against the slice now, one slice,
-from ``signoff extract signoff/phegainram.toml column_slice``:
+The slice of the CI run of 87e2f3b against the slice now (commit 016b79b), one slice, from
+``signoff extract signoff/phegainram.toml column_slice``:
 
 ======================================  ============  ============
 Nets                                    Before (fF)   Now (fF)
@@ -114,28 +116,28 @@ Nets                                    Before (fF)   Now (fF)
 SN to its RWL, each row                 0.537         0.083
 WWL to its RWL, each row                0.948         0.015
 WWL to the RWL of the row below         0.060         0.000
-REF to WBL                              2.754         0.102
-SAE to ZERO_b                           0.890         0.554
-SAE to ONE_b                            0.375         0.473
+REF to WBL                              2.754         0.109
+SAE to ZERO_b                           0.890         0.559
+SAE to ONE_b                            0.375         0.476
 SAE to RBL                              0.979         0.015
 SAE to REF                              0.000         0.015
-SAE to XA                               0.175         0.824
-SAE to XB                               0.114         0.855
-TAIL to XA                              1.138         1.872
-TAIL to XB                              0.966         1.825
-TAIL to ZERO_b                          0.174         0.117
-TAIL to ONE_b                           0.582         0.102
-ZERO_b to XA                            2.822         3.045
-ONE_b to XB                             3.110         3.168
-RBL to XA                               0.284         0.202
-REF to XB                               0.209         0.259
-RBL to ZERO_b                           0.745         0.307
+SAE to XA                               0.175         0.785
+SAE to XB                               0.114         0.817
+TAIL to XA                              1.138         2.596
+TAIL to XB                              0.966         2.550
+TAIL to ZERO_b                          0.174         0.137
+TAIL to ONE_b                           0.582         0.124
+ZERO_b to XA                            2.822         3.972
+ONE_b to XB                             3.110         4.101
+RBL to XA                               0.284         0.278
+REF to XB                               0.209         0.333
+RBL to ZERO_b                           0.745         0.305
 REF to ONE_b                            0.259         0.190
-RBL to REF                              0.202         0.156
+RBL to REF                              0.202         0.159
 ======================================  ============  ============
 
 SAE's edge now couples alike into both sides of the sense amplifier: the RBL side (RBL, XA,
-ZERO_b) gets 1.39 fF and the REF side (REF, XB, ONE_b) 1.34 fF, where it was 2.04 and
+ZERO_b) gets 1.36 fF and the REF side (REF, XB, ONE_b) 1.31 fF, where it was 2.04 and
 0.49 fF. SAE to XA and XB grew, as both TAIL risers now run beside SAE's, and common-mode.
 
 Wire loads, one slice:
@@ -143,19 +145,19 @@ Wire loads, one slice:
 ==========================  ==============  ==================
 Net                         Now (fF)        Before (fF)
 ==========================  ==============  ==================
-all wiring                  405.4           314.8
-RBL                         26.1            23.0
-REF                         17.8            14.5
-WBL                         22.5            20.3
+all wiring                  417.5           314.8
+RBL                         27.2            23.0
+REF                         19.1            14.5
+WBL                         24.1            20.3
 WWL, each row               2.60            2.40 (row 0 2.35)
 RWL, each row               2.84            2.48
 SN wire, each row           3.48            3.32
-SAE                         7.09            6.87
+SAE                         7.96            6.87
 PRE_b                       1.04            1.44
 CLAMP_b                     1.11            1.31
-ONE_b, ZERO_b               14.15, 14.35    15.65, 14.90
-VREF                        8.63            5.62
-DATA_b                      4.68            5.95
+ONE_b, ZERO_b               16.04, 16.28    15.65, 14.90
+VREF                        8.47            5.62
+DATA_b                      5.59            5.95
 ==========================  ==============  ==================
 
 Each WWL has 1.74 fF to VSS, 0.30 fF to VNEG, 0.18 fF to VDD, 0.014 fF to each
@@ -168,8 +170,10 @@ to RBL, 0.05 fF to WBL and 0.083 fF to its SN.
 Runs on the drawn slice
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/phegainram.toml BENCH --corner C`` on the extraction of this revision,
-2026-12-23. Before is the CI run of 87e2f3b on the slice before it (a run of that slice at
+``signoff sim signoff/phegainram.toml BENCH --corner C`` on the extraction of the redrawn
+slice (commit c4c5c67), 2026-12-23, before the sense amplifier's pair and latch were
+doubled, the reference MIM went to 2.2 um and the WBL driver was halved. The datasheet
+gives the figures of the slice as it is now. Before is the CI run of 87e2f3b on the slice before it (a run of that slice at
 tt gave the same margins), and for MR, SN and the idle WWL the review of the drawn slice:
 
 =====================================  ======  ====================  ====================
