@@ -125,8 +125,8 @@ Timing
      - 10 ns
      - every bench
    * - Read access, CLK rising to DOUT at half VDD
-     - at most 5 ns. 2.20 to 3.68 ns over the corners at 0 C and 70 C, 2.81 ns at tt
-     - access bench, CI run of 87e2f3b
+     - at most 5 ns. 2.26 to 4.09 ns over the corners at 0 C and 70 C, 2.97 ns at tt
+     - access bench, CI run of 016b79b
    * - ADDR, RE, WE, DIN and TM before the rising edge
      - 5 ns in every bench, not characterised as a least value
      - bench vectors
@@ -153,15 +153,17 @@ edge and is ignored.
 ======  ========  ========
 Corner  0 C (ns)  70 C (ns)
 ======  ========  ========
-tt      2.772     2.837
-ss      3.681     3.671
-ff      2.204     2.296
-fs      3.065     3.119
-sf      2.573     2.628
+tt      2.954     2.990
+ss      4.087     4.077
+ff      2.261     2.326
+fs      3.273     3.344
+sf      2.742     2.765
 ======  ========  ========
 
-Read access of the slowest DOUT bit, access bench, CI run of 87e2f3b, extracted slice in the
-schematic periphery.
+Read access of the slowest DOUT bit, access bench, CI run of 016b79b, extracted slice in the
+schematic periphery. Access grew by 0.3 to 0.4 ns since the CI run of 87e2f3b: the doubled
+sense amplifier, our own registers and the MIM-set delays of timing_control each added to
+it.
 
 Power-up
 ~~~~~~~~
@@ -196,21 +198,21 @@ cover the break-before-make switch of vlow_switch. Writes and reads work in test
 Supply currents and power
 -------------------------
 
-From the CI run of 87e2f3b, extracted slice inside the schematic periphery. Power is taken
+From the CI run of 016b79b, extracted slice inside the schematic periphery. Power is taken
 at the ideal sources, so it includes the host model's package and grid. The pin drivers
 have a supply of their own and are not counted.
 
 =====================================================  ===========  =====
 Figure at tt, alternate checkerboard write and read     Value        Bench
 =====================================================  ===========  =====
-Power from VDD and VDDH                                 0.930 mW     power
-Power from VDD                                          0.817 mW     power
-Power from VDDH                                         0.114 mW     power
-VDD current (0.817 mW at 1.8 V)                         454 uA       power
-VDDH current (0.114 mW at 3.3 V)                        34.5 uA      power
-VNEG current, out of the pin                            26.7 uA      power
-Energy a cycle                                          9.3 pJ       power
-Static power, clock stopped, VDD and VDDH               0.86 uW      power
+Power from VDD and VDDH                                 1.359 mW     power
+Power from VDD                                          1.244 mW     power
+Power from VDDH                                         0.115 mW     power
+VDD current (1.244 mW at 1.8 V)                         691 uA       power
+VDDH current (0.115 mW at 3.3 V)                        34.8 uA      power
+VNEG current, out of the pin                            27.1 uA      power
+Energy a cycle                                          13.6 pJ      power
+Static power, clock stopped, VDD and VDDH               -1.07 uW     power
 =====================================================  ===========  =====
 
 The function bench gives the supply currents of its own pattern (writes and reads of lone
@@ -221,17 +223,23 @@ idle cycles after the TM change, at each corner:
 Corner  VNEG, normal     VDDH, normal     Entry, VNEG    Entry, VDDH    Exit, VNEG    Exit, VDDH
         (uA, out)        (uA)             (pC)           (pC)           (pC)          (pC)
 ======  ===============  ===============  =============  =============  ============  ============
-tt      34.4             45.4             0.62           0.66           0.55          0.39
-ss      32.7             44.2             0.65           0.71           0.51          0.36
-ff      38.2             48.8             0.78           0.68           0.82          0.47
-fs      36.7             49.3             0.66           0.75           0.57          0.41
-sf      35.7             45.6             0.77           0.65           0.78          0.45
+tt      34.5             45.9             0.70           0.89           0.76          0.57
+ss      32.9             44.9             0.71           0.93           0.76          0.57
+ff      38.4             49.3             0.82           0.88           1.00          0.63
+fs      36.8             49.7             0.74           1.00           0.79          0.61
+sf      35.9             46.3             0.85           0.86           1.00          0.62
 ======  ===============  ===============  =============  =============  ============  ============
 
 - The VNEG source must sink current. Every write returns the falling wordline's charge
   into VNEG, so its average flows out of the pin.
-- A write's VNEG bump is 18.3 to 25.0 mV over the corners (21.1 mV at tt), over the tenth
-  of the hold bias that its decoupling was sized for (pending).
+- VDD power grew by half since the CI run of 87e2f3b (0.817 mW): our own registers and
+  clock gate, and the MIMs that hold their nodes and set timing_control's delays, all
+  switch with the clock. It stays under the 1.5 mW row.
+- The static figure is negative: over its 20 ns window the host's decoupling is still
+  settling after the clock stops, so the window cannot resolve a draw of about 1 uW.
+- A write's VNEG bump is 18.5 mV at tt against the 20 mV of a tenth of the hold bias, 16.8
+  to 20.0 mV at VNEG -0.2 V (20.0 mV at fs, at the limit) and 18.2 and 21.9 mV against
+  40 mV at VNEG -0.4 V (sf, ff), with the 56 um VNEG MIM (Decoupling).
 - The well junctions are capacitors in the netlists, so no figure holds their leakage
   (Design failures).
 
@@ -290,7 +298,7 @@ own, is 132.9 um square (8,971 um2 of cells).
 Results against the specification
 ---------------------------------
 
-Every figure of the transistors below is from the CI run of 87e2f3b (2026-12-23,
+Every figure of the transistors below is from the CI run of 016b79b (2026-12-24,
 ``.ci/run`` on a clean clone). Every macro and slice bench simulates the extracted column
 slice (capacitance only) inside the schematic periphery, and signoff labels such a row
 schematic because the periphery has no layout. Rows that name their own temperature or
@@ -300,30 +308,32 @@ VNEG run at it at every corner.
 Row                    Limit           tt          ss          ff          fs          sf          View
 =====================  ==============  ==========  ==========  ==========  ==========  ==========  ================
 function               0 errors        0           0           0           0           0           extracted slice
-device_voltage (V)     at least 0      -0.333      -0.473      -0.408      -0.334      -0.428      extracted slice
-read_access (ns)       at most 5       2.837       3.681       2.296       3.119       2.628       extracted slice
-read_separation (mV)   at least 100    210.9       213.7       203.1       213.4       207.2       extracted slice
+device_voltage (V)     at least 0      -0.170      -0.110      -0.237      -0.132      -0.254      extracted slice
+read_access (ns)       at most 5       2.990       4.087       2.326       3.344       2.765       extracted slice
+read_separation (mV)   at least 100    308.4       316.3       298.2       310.3       300.4       extracted slice
 retention              0 errors        0           0           0           0           0           extracted slice
 =====================  ==============  ==========  ==========  ==========  ==========  ==========  ================
 
 - read_access is the slower of 0 C and 70 C at each corner.
 - read_separation and retention run at 70 C and VNEG -0.2 V. The separation is the smaller
-  of a 1's and a 0's, and the 0's is the smaller at every corner. A 1 separates by 531.9,
-  567.3, 447.7, 608.0 and 436.2 mV (tt, ss, ff, fs, sf).
-- device_voltage is not met at any corner (pending, Device voltage attempts).
+  of a 1's and a 0's, and the 0's is the smaller at every corner. A 1 separates by 440.3,
+  474.3, 388.1, 513.7 and 372.2 mV (tt, ss, ff, fs, sf).
+- device_voltage is not met at any corner (pending, Device voltage attempts). By class at
+  tt: thin NMOS -0.115 V, thin PMOS -0.170 V (the selected SEL above VDD), thick NMOS
+  -0.077 V, thick PMOS -0.058 V, the array's MR +0.051 V (-0.050 V at ff, -0.041 V at sf).
 
 =========================  ===============  ===========================  ==============  ==================
 Row                        Limit            Figure                       Where           View
 =========================  ===============  ===========================  ==============  ==================
 function_typical           0 errors         0                            tt              extracted slice
-read_access_stretch        at most 3 ns     2.809 ns                     tt              extracted slice
-sense_offset               within 30 mV     -26.6 to +24.8 mV, 3 sigma   tt, 30 samples  schematic columns,
-                                                                                         drawn wires
+read_access_stretch        at most 3 ns     2.971 ns                     tt              extracted slice
+sense_offset               within 30 mV     -9.8 to +18.9 mV, 3 sigma    tt, 30 samples  sixteen extracted
+                                                                                         slices
 test_mode_droop            at least 10      29.1                         tt, 27 C        extracted slice
-power                      at most 1.5 mW   0.930 mW                     tt              extracted slice
-model_droop                within 25 %      0.168 %                      ff, 70 C        model against the
+power                      at most 1.5 mW   1.359 mW                     tt              extracted slice
+model_droop                within 25 %      0.124 %                      ff, 70 C        model against the
                                                                                          extracted slice
-retention_64ms (stretch)   at least 64 ms   1186.5 ms                    tt, 27 C        model
+retention_64ms (stretch)   at least 64 ms   1152 ms                      tt, 27 C        model
 selftest_bench             0 failures       0                            one run         RTL and model
 selftest_reset             0 outputs        0                            one run         RTL
 selftest_setup_slack       at least 0 ns    1.262 ns                     slow corner     routed sequencer
@@ -331,16 +341,21 @@ selftest_hold_slack        at least 0 ns    0.151 ns                     fast co
 selftest_route             0 violations     0                            one run         routed sequencer
 =========================  ===============  ===========================  ==============  ==================
 
-The column slice's own row, read_separation on the slice bench, gives the same 203.1 to
-213.7 mV, and signoff cannot judge it while the bench holds the schematic periphery
+The sense amplifier's offset without mismatch, on the same bench with ``--samples 0`` on
+commit b50d59a, is +1.1 mV at tt, +6.6 at ss, -3.5 at ff, -0.3 at fs and +4.3 mV at sf. The
+30 samples of the CI run have a mean of 4.5 mV and a sigma of 4.8 mV, and three of their
+240 reads left DOUT on its last value where the amplifier's outputs had decided, at inputs
+of 2.8 to 5.3 mV.
+
+The column slice's own row, read_separation on the slice bench, gives 298 to 316 mV, and signoff cannot judge it while the bench holds the schematic periphery
 (pending, tool). The planted faults were caught in the same run: the VLOW switch interlock
 (13 errors in function_typical), the gain cell's mistyped junction area (model_droop
 65.4 %), the sequencer's hold word (6 failures) and the slice without its deep n-well (LVS).
 
 The hold behind read_separation and retention stores a 1 and then a 0 in row 5 of the
 slice, with WBL held opposite, for 1 ms at 70 C each, with 20 reads spread across it. SN
-of a 1 drooped by 15.4, 4.2, 60.2, 2.1 and 151.7 mV, and SN of a 0 rose by 20.0, 5.4, 56.3,
-1.9 and 87.9 mV (tt, ss, ff, fs, sf).
+of a 1 drooped by 15.3, 4.1, 59.7, 2.1 and 150.6 mV, and SN of a 0 rose by 20.1, 5.1, 54.9,
+1.8 and 86.5 mV (tt, ss, ff, fs, sf).
 
 Model
 -----
@@ -612,7 +627,7 @@ report, a DRC check of the final layout with its fill, check_antennas' net count
 signal nets without wire. The kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries lie outside the macro's 1.71 to 1.89 V and 0 to 70 C on both sides.
 
-From the CI run of 87e2f3b (``signoff run``, benches selftest and selftest_flow):
+From the CI run of 016b79b (``signoff run``, benches selftest and selftest_flow):
 
 ===============================================  ==================================================
 Figure                                           Value
@@ -622,7 +637,7 @@ unknown outputs after reset                      0
 setup slack, slow corner                         1.262 ns
 hold slack, fast corner                          0.151 ns
 routing, DRC and antenna violations              0
-wall time, selftest and selftest_flow            2 s and 178 s (the flow on 2 cores)
+wall time, selftest and selftest_flow            2 s and 173 s (the flow on 2 cores)
 ===============================================  ==================================================
 
 From ``signoff sim signoff/phegainram.toml selftest_flow`` on 2026-12-23 before the merge:
@@ -631,7 +646,7 @@ From ``signoff sim signoff/phegainram.toml selftest_flow`` on 2026-12-23 before 
 and 3.790 ns (setup, fast).
 
 The planted fault tests/faults/selftest_hold_word.patch leaves the written word on DIN
-through the hold. The CI run of 87e2f3b counted 6 failures with it, one pin error in each run
+through the hold. The CI run of 016b79b counted 6 failures with it, one pin error in each run
 of the bench. In a scratch run with the monitor's DIN checks taken out and the two runs with a
 weak 0 left out, the weak 1s of weak_one, two_weak and normal_mode went unreported by the
 sequencer (13 wrong reports), so the model alone catches it too.
@@ -694,7 +709,9 @@ stays 0.75 V above the threshold.
 Not covered
 -----------
 
-- Setup and hold times of the input registers, which no bench searches.
-- An area from a drawn periphery, and one deep n-well under the sixteen columns.
+- Setup and hold times at the macro's pins. The register bench searches them for one
+  register alone, at most 0.72 ns of setup and 0.19 ns of hold at ss, but not through the
+  macro's input wiring.
+- An area from a drawn periphery.
 - device_voltage, not met at any corner, and the other items of the pending list, which
   CI prints.

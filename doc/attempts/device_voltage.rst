@@ -110,4 +110,8 @@ What the attempts show
   0.1 ns step took the same time at tt (12.6 against 12.8 minutes, scratch run on
   c0c18cc), removed the ringing and left a 0.04 V kick on wwl_driver OUT_B before its
   edge. The bench is unchanged.
-- The row stays pending with the figures of attempt 7.
+- The row stays pending. The CI run of 016b79b, with attempt 7, the mended register and
+  clock gate and the halved WBL driver, gives -0.170 V at tt, -0.110 at ss, -0.237 at ff,
+  -0.132 at fs and -0.254 V at sf. The kit pin drivers of the bench and the register and
+  clock gate are inside the limits; the worst devices are the decoder's SEL at tt, ff and
+  sf and vlow_switch's SHIFT at ss and fs.
