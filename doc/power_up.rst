@@ -30,21 +30,22 @@ Other orders
 ------------
 
 ``make power_up_orders`` runs the chosen order and the three others once, outside CI, on the
-slice (periphery, column 0 and the loads of the other columns) at tt, schematic. Each deck
+slice (periphery, column 0 and the other fifteen columns on the drawn wires, the slice
+extracted) at tt. Each deck
 ramps the supplies, holds every pin low through its driver, and stops at 60 ns, before the
 first clock edge. It prints the least device margin over the ramp, with the same limits and
 well-junction check as the function bench, and the peak of VLOW. Figures below are from
-those four runs on 2026-12-23, about 18 s each.
+those four runs on commit dc44471 (2026-12-24), about 30 s each.
 
 ==========================================  ===========  =========  ===============================================
 Order                                       Margin (V)   VLOW peak  Worst
 ==========================================  ===========  =========  ===============================================
-VNEG, then VDDH, then VDD (chosen)          -0.024       0.000 V    vlow_switch MP7 drain 24 mV above VDDH
-VDD first, then VDDH and VNEG together      -0.470       0.497 V    WWL0 0.47 V below VLOW, which follows VDD
-VDDH and VNEG together, then VDD            -0.073       0.073 V    VLOW p-well 73 mV above the deep n-well
-All three together                          -0.054       0.228 V    WWL1 below VLOW
+VNEG, then VDDH, then VDD (chosen)          -0.027       0.000 V    vlow_switch MP7 drain 27 mV above VDDH
+VDD first, then VDDH and VNEG together      -0.384       0.504 V    WWL12 0.38 V below VLOW, which follows VDD
+VDDH and VNEG together, then VDD            -0.060       0.060 V    VLOW p-well 60 mV above the deep n-well
+All three together                          -0.147       0.223 V    WWL7 0.15 V below VLOW
 ==========================================  ===========  =========  ===============================================
 
 The chosen order is the only one that keeps VLOW on VNEG, but it is not clean either: a
-VDDH latch node of the vlow_switch overshoots VDDH by 24 mV in the VDDH ramp. That is
+VDDH latch node of the vlow_switch overshoots VDDH by 27 mV in the VDDH ramp. That is
 inside the device_voltage miss of the function bench, which stays pending.
