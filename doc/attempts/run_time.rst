@@ -69,3 +69,11 @@ Whole macro: function_long
      - ``signoff sim signoff/phegainram.toml function_long --corner tt``, beside one
        function run, then the CI run with eight runs sharing the machine
      - 414 s, and 439 s in CI, met. The longest function run of that CI run took 330 s
+
+Since then the macro has gained the drawn slice's wires, sixteen reference networks on the
+slice bench and our own registers, clock gate and clock buffer (32, 28 and 4 transistors,
+each with its MIMs, in place of kit cells). The CI run of 016b79b, eight runs sharing the
+machine, took 657 s for the longest function run, 630 s for function_long and 258 s for the
+longest retention run on the slice. We have made no further attempt: the plan's 8 and 3
+minutes are missed by these runs, and CI stays under its 40 minutes (34.7) and 200 minutes
+of simulation (186).
