@@ -418,13 +418,13 @@ source, and the dotted line is SAE at half VDD.
 ============================  ===========  ==========
 Figure                        Stored 1     Stored 0
 ============================  ===========  ==========
-Separation at SAE             535.4 mV     215.5 mV
-SAE after the clock edge      2.446 ns     2.442 ns
+Separation at SAE             472.5 mV     316.2 mV
+SAE after the clock edge      2.785 ns     2.780 ns
 Errors                        0            0
 ============================  ===========  ==========
 
 The figures and the plot come from ``signoff sim signoff/datasheet/plots.toml read
---corner tt`` (``make plots``) on be72dc7.
+--corner tt`` (``make plots``) on commit dc44471.
 
 Both reads have no hold before them, unlike the retention row. The deck takes steps of at
 most 20 ps. With steps of up to 0.1 ns the strobe came 70 ps later and the separation of a

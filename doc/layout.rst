@@ -15,7 +15,7 @@ itself.
 .. image:: column_slice.png
    :alt: layer plot of column_slice, array at the top, periphery below
 
-The plot shows the GDS of ``make layout`` at this commit (2026-12-23), drawn by
+The plot shows the GDS of ``make layout`` at commit dc44471 (2026-12-24), drawn by
 scripts/layout_plot.py.
 
 Floorplan
