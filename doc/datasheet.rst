@@ -368,33 +368,34 @@ after the corner's access time. The model bench fits its parameters at each corn
 operating points of the gain cell and reads on the slice, and judges it against 1 ms holds
 on the drawn slice that take no part in the fit.
 
-From ``signoff sim signoff/phegainram.toml model --corner tt,ff`` on be72dc7, which runs each
-corner at the model rows' conditions. The rows' own figures, droop_error_pct 0.168 % at ff
-and 70 C and retention_ms 1186.5 ms at tt and 27 C, are the same in the CI run of 87e2f3b.
+From the model bench of the CI run of 016b79b (tt at 27 C, ff at 70 C) and of ``make
+plots`` on commit dc44471 (tt at 70 C), which share their circuits. The rows' own figures
+are droop_error_pct 0.124 % at ff and 70 C and retention_ms 1152 ms at tt and 27 C.
 
 =============================================  =============  =============  =============
 Figure                                         tt, 27 C       tt, 70 C       ff, 70 C
 =============================================  =============  =============  =============
-C_SN (fF)                                      23.74          23.75          20.50
-written 1, written 0 (V)                       1.757, -0.032  1.753, -0.033  1.840, -0.037
-sense threshold (V)                            0.982          0.971          0.989
-access time (ns)                               2.79           2.82           2.30
+C_SN (fF)                                      23.90          23.91          20.66
+written 1, written 0 (V)                       1.753, -0.033  1.748, -0.033  1.839, -0.037
+sense threshold (V)                            1.001          1.002          1.013
+access time (ns)                               2.96           2.98           2.33
 I_0 (fA)                                       397            4234           12344
 S (mV a decade)                                136.7          156.6          157.0
 body coefficient, V_A (V)                      0.403, 0.394   0.398, 0.471   0.380, 0.427
 I_J (fA)                                       0.068          16.3           16.3
-droop of a 1 in 1 ms, transistors, model (mV)  0.812, 0.810   14.45, 14.50   56.12, 56.02
-error of the 1's droop                         0.22 %         0.35 %         0.17 %
-rise of a 0 in 1 ms, transistors, model (mV)   2.37, 2.33     26.59, 26.48   71.54, 71.38
-error of the 0's rise                          1.5 %          0.44 %         0.23 %
-test-mode droop of a 1, transistors, model     23.46, 23.37   249.1, 248.2   839.9, 841.7
+droop of a 1 in 1 ms, transistors, model (mV)  0.807, 0.805   14.35, 14.41   55.67, 55.60
+error of the 1's droop                         0.28 %         0.36 %         0.12 %
+rise of a 0 in 1 ms, transistors, model (mV)   2.36, 2.32     26.39, 26.27   71.99, 71.82
+error of the 0's rise                          1.5 %          0.44 %         0.24 %
+test-mode droop of a 1, transistors, model     23.30, 23.22   247.6, 246.7   834.9, 836.6
 (mV)
-retention, model (ms)                          1186.5         65.5           18.5
+retention, model (ms)                          1152           62.5           18.0
 =============================================  =============  =============  =============
 
 VNEG is -0.2 V in every column. The retention is the longest hold after which every cell
-reads right, with every row written, WBL opposite, both data values, found to 0.5 ms. At ff
-and 27 C with its own VNEG of -0.4 V the model holds for 28,342 ms. The model leaves out the
+reads right, with every row written, WBL opposite, both data values, found to 0.5 ms. The
+sense threshold rose by 19 to 31 mV with the reference 0.33 V below VDD, which took the
+retention at tt and 27 C from 1186.5 to 1152 ms. The model leaves out the
 coupling of neighbouring storage nodes, which matters only where WBL sits at a cell's own
 value, and uses the same law at any VNEG, which is checked against the transistors only at
 -0.2 V.
@@ -449,15 +450,15 @@ WBL at 0 V and a 0 with WBL at VDD on the drawn slice (solid), each written thro
 Corner  Droop of a 1, slice,     Rise of a 0, slice,      Retention,
         model (mV)               model (mV)               model (ms)
 ======  =======================  =======================  ==========
-tt      14.45, 14.50             26.59, 26.48             65.5
-ss      4.03, 4.16               6.74, 6.91               175.5
-ff      56.12, 56.02             71.54, 71.38             18.5
-fs      1.98, 2.04               2.92, 3.02               327.5
-sf      143.5, 142.9             101.9, 102.1             8.0
+tt      14.35, 14.41             26.39, 26.27             62.5
+ss      4.00, 4.13               6.61, 6.78               157.5
+ff      55.67, 55.60             71.99, 71.82             18.0
+fs      1.97, 2.03               2.87, 2.97               310.5
+sf      142.6, 142.0             101.1, 101.4             8.0
 ======  =======================  =======================  ==========
 
 The figures and the plots come from ``signoff sim signoff/phegainram.toml model --corner
-tt,ss,ff,fs,sf --at temp=70 --at vneg=-0.2`` (``make plots``) on be72dc7. Each corner keeps
+tt,ss,ff,fs,sf --at temp=70 --at vneg=-0.2`` (``make plots``) on commit dc44471. Each corner keeps
 its own VDD, VDDH and passives. The model's retention here is at 70 C, where every corner
 holds for at least 8 ms against the specified 1 ms. The slice in these holds has no reads
 and its other rows idle, so its droop differs from that of the retention row.
@@ -683,27 +684,27 @@ The hold
 
 The sequencer counts the hold in clock cycles, 100,000 a millisecond. We take the screen's
 hold from the transistors' droop of a stored 1 against WBL at 0 V on the drawn slice at tt
-(model bench, ``signoff sim signoff/phegainram.toml model --corner tt`` on be72dc7):
+(model bench, CI run of 016b79b at 27 C and ``make plots`` on commit dc44471 at 70 C):
 
-- in the specified hold, normal mode at 70 C and VNEG -0.2 V, 14.45 mV in 1 ms;
-- in test mode at 27 C, 23.46 mV in 1 ms.
+- in the specified hold, normal mode at 70 C and VNEG -0.2 V, 14.35 mV in 1 ms;
+- in test mode at 27 C, 23.30 mV in 1 ms.
 
 A stored 1 is MW's drain, with WBL at 0 V as its source, so its rate moves with SN only
 through the drain term, which is the same in both holds. A defect that multiplies MW's
 channel leakage therefore moves a 1 1.62 times as fast in the test-mode hold at 27 C as in
-the specified hold at 70 C. A cell that loses a 1 within the specified 1 ms (SN from 1.753 V
-to the 0.971 V threshold) loses it within 0.62 ms of test mode at 27 C.
+the specified hold at 70 C. A cell that loses a 1 within the specified 1 ms (SN from 1.748 V
+to the 1.002 V threshold) loses it within 0.62 ms of test mode at 27 C.
 
 We set hold_cycles to 100,000 (1 ms). It fails every such cell, and also cells down to
 1.6 times less leaky, a guard band for the corners. A typical cell droops 23 mV in it and
-stays 0.75 V above the threshold.
+stays 0.73 V above the threshold.
 
 - The ratio is worked at tt only, and for a stored 1. A stored 0 turns its own write
   transistor off as it rises, so a weak 0 needs a far larger defect to fail either hold
   (Self-test sequencer, bench).
 - It assumes that the defect multiplies the channel leakage alike at 27 C and 70 C. A
   defect in the junction does not scale so, and the screen does not bound it.
-- The model's retention in normal mode at tt and 27 C is 1186.5 ms, so without test mode a
+- The model's retention in normal mode at tt and 27 C is 1152 ms, so without test mode a
   weak cell would need a hold far longer than a tester affords at room temperature.
 
 Not covered

@@ -123,37 +123,35 @@ sn_one_transistor.dat, sn_one_model.dat, sn_zero_transistor.dat and sn_zero_mode
 Results
 -------
 
-``signoff sim signoff/phegainram.toml model --corner tt,ff`` on be72dc7, the drawn slice
-extracted with capacitance in the schematic periphery. The command runs each corner at 70 C
-with VNEG -0.2 V and at 27 C with the corner's own VNEG. The rows' figures (0.168 % at ff and
-70 C, 1186.5 ms at tt and 27 C) are the same in the CI run of 87e2f3b, where a run took 115 s
-with eight processes sharing eight cores.
+The model bench of the CI run of 016b79b, the drawn slice extracted with capacitance in the
+schematic periphery, the host's reference 0.33 V below VDD. CI runs tt at 27 C with its own
+VNEG and ff at 70 C with VNEG -0.2 V; the longer run took 172 s with eight processes sharing
+eight cores.
 
 ======================================  ============  =============
 Figure                                  tt, 27 C      ff, 70 C
 ======================================  ============  =============
-C_SN (fF)                               23.74         20.50
-written 1, written 0 (V)                1.757, -0.032 1.840, -0.037
-sense threshold, margin threshold (V)   0.982, 0.961  0.989, 0.965
-access time (ns)                        2.79          2.30
+C_SN (fF)                               23.90         20.66
+written 1, written 0 (V)                1.753, -0.033 1.839, -0.037
+sense threshold, margin threshold (V)   1.001, 0.997  1.013, 1.003
+access time (ns)                        2.96          2.33
 I_0 (fA), S (mV), k_B, V_A (V)          397, 136.7,   12344, 157.0,
                                         0.403, 0.394  0.380, 0.427
 I_J (fA)                                0.068         16.3
-droop of a 1, transistors, model (mV)   0.812, 0.810  56.12, 56.02
-droop_error_pct                         0.22          0.17
-rise of a 0, transistors, model (mV)    2.37, 2.33    71.54, 71.38
-rise_error_pct                          1.5           0.23
-test mode droop of a 1 (mV)             23.46, 23.37  839.9, 841.7
-retention_ms, model                     1186.5        18.5
+droop of a 1, transistors, model (mV)   0.807, 0.805  55.67, 55.60
+droop_error_pct                         0.28          0.12
+rise of a 0, transistors, model (mV)    2.36, 2.32    71.99, 71.82
+rise_error_pct                          1.5           0.24
+test mode droop of a 1 (mV)             23.30, 23.22  834.9, 836.6
+retention_ms, model                     1152          18.0
 ======================================  ============  =============
 
-model_droop is judged at ff, 70 C and VNEG -0.2 V (0.17 % against 25 %), and retention_64ms
-at tt and 27 C (1186.5 ms against 64 ms, stretch). At ff and 27 C with VNEG -0.4 V the model
-holds for 28,342 ms.
+model_droop is judged at ff, 70 C and VNEG -0.2 V (0.12 % against 25 %), and retention_64ms
+at tt and 27 C (1152 ms against 64 ms, stretch).
 
-- The latch flips 20 to 30 mV of margin above where RBL meets the reference, so the sense
-  threshold lies 20 mV above the margin threshold. The model takes the flip, since a read
-  returns what DOUT shows.
+- The latch flips above where RBL meets the reference: with the sense amplifier as it is now,
+  the sense threshold lies 4 to 10 mV above the margin threshold (20 mV before it was
+  doubled). The model takes the flip, since a read returns what DOUT shows.
 - With WBL at a cell's own value the model leaves out the coupling of the neighbouring
   storage nodes (0.2 fF each in the drawn slice). At ff a stored 1 beside a rising 0 droops
   0.11 mV in 1 ms against the model's 0.80 mV. These droops are printed and not judged.
@@ -166,4 +164,4 @@ gain cell schematic, a hundred times the drawn area on SN. LVS does not compare 
 areas, so ``make all`` passes and the slice is unchanged. The model's junction current goes
 from 16 fA to 726 fA at ff and 70 C, its droop of a 1 from 56 mV to 93 mV and its retention
 from 18.5 ms to 10 ms, and droop_error_pct reads 65.4 %, so model_droop fails (the bench by
-hand at ff on a patched copy). The CI run of 87e2f3b caught it with the same 65.4 %.
+hand at ff on a patched copy). The CI runs of 87e2f3b and 016b79b caught it with the same 65.4 %.
