@@ -427,6 +427,10 @@ Errors                        0            0
 The figures and the plot come from ``signoff sim signoff/datasheet/plots.toml read
 --corner tt`` (``make plots``) on commit dc44471.
 
+Once SAE rises, the input pair's gates pull the floating RBL and reference down by 0.3 to
+0.4 V. The latch has decided by then, and the precharge restores both; the references
+refill from VREF, which is one likely part of the VREF net's error (pending).
+
 Both reads have no hold before them, unlike the retention row. The deck takes steps of at
 most 20 ps. With steps of up to 0.1 ns the strobe came 70 ps later and the separation of a
 1 was 27 mV larger. The benches take steps of up to 0.5 ns, so their strobe timing may
