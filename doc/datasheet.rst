@@ -73,7 +73,7 @@ Quantity           Least      Typical    Greatest   Note
 VDD                1.71 V     1.8 V      1.89 V
 VDDH               3.13 V     3.3 V      3.47 V
 VNEG               -0.4 V     -0.2 V     -0.2 V     set once, held through operation
-VREF                          VDD - 0.33            a fixed step below VDD
+VREF                          1.47 V                VDD less 0.33 V, a fixed step
 Clock                         100 MHz               50 % duty in every bench
 Temperature        0 C                   70 C
 DOUT load                     10 fF                 as benched

@@ -128,23 +128,23 @@ schematic periphery, the host's reference 0.33 V below VDD. CI runs tt at 27 C w
 VNEG and ff at 70 C with VNEG -0.2 V; the longer run took 172 s with eight processes sharing
 eight cores.
 
-======================================  ============  =============
-Figure                                  tt, 27 C      ff, 70 C
-======================================  ============  =============
-C_SN (fF)                               23.90         20.66
-written 1, written 0 (V)                1.753, -0.033 1.839, -0.037
-sense threshold, margin threshold (V)   1.001, 0.997  1.013, 1.003
-access time (ns)                        2.96          2.33
-I_0 (fA), S (mV), k_B, V_A (V)          397, 136.7,   12344, 157.0,
-                                        0.403, 0.394  0.380, 0.427
-I_J (fA)                                0.068         16.3
-droop of a 1, transistors, model (mV)   0.807, 0.805  55.67, 55.60
-droop_error_pct                         0.28          0.12
-rise of a 0, transistors, model (mV)    2.36, 2.32    71.99, 71.82
-rise_error_pct                          1.5           0.24
-test mode droop of a 1 (mV)             23.30, 23.22  834.9, 836.6
-retention_ms, model                     1152          18.0
-======================================  ============  =============
+======================================  ==============  =============
+Figure                                  tt, 27 C        ff, 70 C
+======================================  ==============  =============
+C_SN (fF)                               23.90           20.66
+written 1, written 0 (V)                1.753, -0.033   1.839, -0.037
+sense threshold, margin threshold (V)   1.001, 0.997    1.013, 1.003
+access time (ns)                        2.96            2.33
+I_0 (fA), S (mV), k_B, V_A (V)          397, 136.7,     12344, 157.0,
+                                        0.403, 0.394    0.380, 0.427
+I_J (fA)                                0.068           16.3
+droop of a 1, transistors, model (mV)   0.807, 0.805    55.67, 55.60
+droop_error_pct                         0.28            0.12
+rise of a 0, transistors, model (mV)    2.36, 2.32      71.99, 71.82
+rise_error_pct                          1.5             0.24
+test mode droop of a 1 (mV)             23.30, 23.22    834.9, 836.6
+retention_ms, model                     1152            18.0
+======================================  ==============  =============
 
 model_droop is judged at ff, 70 C and VNEG -0.2 V (0.12 % against 25 %), and retention_64ms
 at tt and 27 C (1152 ms against 64 ms, stretch).
