@@ -87,13 +87,15 @@ droop and the offset in view:
 
 - At 0.2 V, the first budget, the 0 stood 203 to 214 mV from the reference and the 1 436
   to 532 mV, so the 0 set the margin everywhere (CI run of 87e2f3b).
-- At 0.33 V the 0 stands 295 to 316 mV and the 1 338 to 495 mV after the 1 ms hold at 70 C
-  (retention bench at the five corners on commit 75a0a1e). The 0 is least at ff and the 1 at
-  sf.
-- A step near 0.35 V would even the two at 1 ms, but at sf a 1 droops 151 mV in the hold
-  where a 0 rises 85 mV, so we leave the 1 its 42 mV more for longer holds and for the
+- At 0.33 V the 0 stands 298 to 316 mV and the 1 372 to 514 mV after the 1 ms hold at
+  70 C (retention bench, CI run of 016b79b). The 0 is least at ff and the 1 at sf. We chose
+  the step from the same bench at the five corners on commit 75a0a1e, before the sense
+  amplifier was doubled: 295 to 316 mV and 338 to 495 mV.
+- A step near 0.37 V would even the two at 1 ms, but at sf a 1 droops 151 mV in the hold
+  where a 0 rises 87 mV, so we leave the 1 its 74 mV more for longer holds and for the
   test-mode screen, which fails weak 1s first.
-- The offset, -10.4 to +15.7 mV at 3 sigma, takes under a twentieth of either separation.
+- The offset, -9.8 to +18.9 mV at 3 sigma, takes under a fifteenth of either separation.
+
 The benches feed the macro through a host supply model. VDD and VDDH come through 0.5 ohm
 and 1 nH of package onto 200 pF of host decoupling and 1 ohm of grid. VNEG comes through
 100 ohm and VREF through 1 kohm. Every logic pin is driven by a sky130_fd_sc_hd__buf_2 with
