@@ -53,28 +53,28 @@ COLUMN_NETS := RBL REF WBL DATA_b ONE_b ZERO_b PRE_b CLAMP_b SAE VREF VDD VNEG V
 ROW_NETS := $(addprefix WWL,$(ROWS)) $(addprefix RWL,$(ROWS)) -rails VDD VNEG VSS
 WIRES := build/wires/column.spice build/wires/rows.spice
 
-build/wires/column.spice: scripts/slice_wires.tcl $(SLICE)
+build/wires/column.spice: scripts/slice_wires.tcl scripts/spice_lines.tcl $(SLICE)
 	@mkdir -p build/wires
 	tclsh scripts/slice_wires.tcl $(SLICE) $@ column_wires $(COLUMN_NETS)
 
-build/wires/rows.spice: scripts/slice_wires.tcl $(SLICE)
+build/wires/rows.spice: scripts/slice_wires.tcl scripts/spice_lines.tcl $(SLICE)
 	@mkdir -p build/wires
 	tclsh scripts/slice_wires.tcl $(SLICE) $@ row_wires $(ROW_NETS)
 
-build/soa/phegainram.spice: scripts/soa.tcl bench/macro.spice $(MACRO) $(CHECKED)
+build/soa/phegainram.spice: scripts/soa.tcl scripts/spice_lines.tcl bench/macro.spice $(MACRO) $(CHECKED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/macro.spice $(MACRO) $(CHECKED)
 
-build/soa/slice.spice: scripts/soa.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(WIRES) $(CHECKED)
+build/soa/slice.spice: scripts/soa.tcl scripts/spice_lines.tcl bench/slice.spice spice/periphery.spice spice/column.spice $(WIRES) $(CHECKED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/slice.spice spice/periphery.spice spice/column.spice $(WIRES) $(CHECKED)
 
 # The register and clock gate benches check their own cells and the kit pin drivers
-build/soa/register.spice: scripts/soa.tcl bench/register.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
+build/soa/register.spice: scripts/soa.tcl scripts/spice_lines.tcl bench/register.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/register.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
 
-build/soa/clock_gate.spice: scripts/soa.tcl bench/clock_gate.spice build/clock_gate.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
+build/soa/clock_gate.spice: scripts/soa.tcl scripts/spice_lines.tcl bench/clock_gate.spice build/clock_gate.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
 	@mkdir -p build/soa
 	tclsh scripts/soa.tcl $@ bench/clock_gate.spice build/clock_gate.spice build/register.spice build/clock_buffer.spice $(EXTRACTED)
 

@@ -24,23 +24,7 @@ proc farads {text} {
   return $value
 }
 
-# Joined logical lines, comments dropped
-proc netlist_lines {file} {
-  if {![file readable $file]} { fail "cannot read $file" }
-  set handle [open $file]
-  set lines {}
-  foreach text [split [read $handle] \n] {
-    if {[regexp {^\s*\*} $text] || [string trim $text] eq ""} continue
-    if {[string index $text 0] eq "+"} {
-      if {![llength $lines]} { fail "$file: continuation with no line before it" }
-      lset lines end "[lindex $lines end] [string range $text 1 end]"
-    } else {
-      lappend lines $text
-    }
-  }
-  close $handle
-  return $lines
-}
+source [file join [file dirname [info script]] spice_lines.tcl]
 
 if {$argc < 4} { fail "usage: tclsh scripts/slice_wires.tcl NETLIST OUTFILE NAME NET... \[-rails RAIL...\]" }
 lassign $argv netlist outfile name
@@ -73,7 +57,7 @@ set closed 0
 set seen {}
 set pairs {}
 set count 0
-foreach line [netlist_lines $netlist] {
+foreach line [spice_lines $netlist] {
   set words [regexp -all -inline {\S+} $line]
   set first [string tolower [lindex $words 0]]
   if {$first eq ".subckt"} {

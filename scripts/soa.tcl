@@ -51,23 +51,7 @@ proc device_class {type model in_cell in_array} {
   return [lindex [split $type _] 0]_$kind
 }
 
-# Joined logical lines of a SPICE file, lower case, comments dropped
-proc spice_lines {file} {
-  if {![file readable $file]} { fail "cannot read $file" }
-  set handle [open $file]
-  set lines {}
-  foreach text [split [string tolower [read $handle]] \n] {
-    if {[regexp {^\s*\*} $text] || [string trim $text] eq ""} continue
-    if {[string index $text 0] eq "+"} {
-      if {![llength $lines]} { fail "$file: continuation with no line before it" }
-      lset lines end "[lindex $lines end] [string range $text 1 end]"
-    } else {
-      lappend lines $text
-    }
-  }
-  close $handle
-  return $lines
-}
+source [file join [file dirname [info script]] spice_lines.tcl]
 
 # SUBCIRCUITS
 # Returns the instance lines outside any subcircuit
@@ -76,7 +60,7 @@ proc load_netlist {file} {
   global subcircuits
   set name ""
   set top {}
-  foreach line [spice_lines $file] {
+  foreach line [spice_lines $file 1] {
     set words [regexp -all -inline {\S+} $line]
     set first [lindex $words 0]
     switch -glob -- $first {
