@@ -253,6 +253,14 @@ Power-up and datasheet read decks stopped on the reference step
   (75a0a1e): they take it through the harness without including the file, and neither runs
   in CI. Both include it now.
 
+Idle write wordlines pulled from VLOW by the write bitlines
+  With timing_control's MIM-set delays, function at ff counted one wordline error: in the
+  first write cycle every idle WWL moved with the sixteen WBL edges faster than its driver
+  holds it, 50.8 mV from VLOW against 50 mV (50.2 mV at sf). Doubling the wordline driver's
+  pull-down to VLOW took it to 29 mV but raised the VNEG bump at tt to 19.2 mV against 20.
+  We halved the WBL driver instead (W 0.42 and 0.84 um), which slows the edges that couple
+  in: 36.2 mV at ff and 23.3 to 35.9 mV over the corners in the CI run of 016b79b.
+
 Clock gate setup over its row at ss
   The clock gate's enable path was all minimum size with a 9 fF MIM on enable, so WE took
   0.81 ns to reach enable at ss while the latch closes 0.31 ns after the CLK pin's edge:
