@@ -127,7 +127,8 @@ Timing
      - 10 ns
      - every bench
    * - Read access, CLK rising to DOUT at half VDD
-     - at most 5 ns. 2.26 to 4.09 ns over the corners at 0 C and 70 C, 2.97 ns at tt
+     - at most 5 ns. 2.26 to 4.09 ns over the corners at 0 C and 70 C, 2.97 ns at tt, in
+       a read that follows a read. The first read after a write or an idle cycle is slower
      - access bench, CI run of 016b79b
    * - ADDR, RE, WE, DIN and TM before the rising edge
      - 5 ns in every bench, not characterised as a least value
@@ -162,10 +163,10 @@ fs      3.273     3.344
 sf      2.742     2.765
 ======  ========  ========
 
-Read access of the slowest DOUT bit, access bench, CI run of 016b79b, extracted slice in the
-schematic periphery. Access grew by 0.3 to 0.4 ns since the CI run of 87e2f3b: the doubled
-sense amplifier, our own registers and the MIM-set delays of timing_control each added to
-it.
+Read access of the slowest DOUT bit, in a read that follows a read, access bench, CI run of
+016b79b, extracted slice in the schematic periphery. Access grew by 0.3 to 0.4 ns since the
+CI run of 87e2f3b: the doubled sense amplifier, our own registers and the MIM-set delays of
+timing_control each added to it.
 
 Power-up
 ~~~~~~~~
@@ -328,7 +329,8 @@ retention              0 errors        0           0           0           0    
 Row                        Limit            Figure                       Where           View
 =========================  ===============  ===========================  ==============  ==================
 function_typical           0 errors         0                            tt              extracted slice
-read_access_stretch        at most 3 ns     2.971 ns                     tt              extracted slice
+read_access_stretch        at most 3 ns     2.971 ns, a read that        tt              extracted slice
+                                            follows a read
 sense_offset               within 30 mV     -9.8 to +18.9 mV, 3 sigma    tt, 30 samples  sixteen extracted
                                                                                          slices
 test_mode_droop            at least 10      29.1                         tt, 27 C        extracted slice
@@ -342,6 +344,12 @@ selftest_setup_slack       at least 0 ns    1.262 ns                     slow co
 selftest_hold_slack        at least 0 ns    0.151 ns                     fast corner     routed sequencer
 selftest_route             0 violations     0                            one run         routed sequencer
 =========================  ===============  ===========================  ==============  ==================
+
+read_access_stretch is met by a read that follows a read, the only read the access bench
+times. A read that follows a write or an idle cycle is slower and fails the 3 ns stretch at
+tt (pending). timing_control releases PRE_b on the read register's output, which rises only
+after the edge when the cycle before was not a read, so the precharge ends and the strobe
+fires later.
 
 The sense amplifier's offset without mismatch, on the same bench with ``--samples 0`` on
 commit b50d59a, is +1.1 mV at tt, +6.6 at ss, -3.5 at ff, -0.3 at fs and +4.3 mV at sf. The

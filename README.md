@@ -45,7 +45,7 @@ sits 0.33 V below VDD in every bench. Rows not met are in signoff/pending.
 | function | 0 errors | 0 at every corner | all five | function | extracted slice |
 | device_voltage | at least 0 V | -0.254 V, not met (-0.110 to -0.254 V, -0.170 V at tt) | sf | function | extracted slice |
 | read_access | at most 5 ns | 2.26 to 4.09 ns | worst ss, 0 C | access | extracted slice |
-| read_access_stretch | at most 3 ns | 2.97 ns | tt | access | extracted slice |
+| read_access_stretch | at most 3 ns | 2.97 ns in a read that follows a read. A read that follows a write or an idle cycle is slower and fails 3 ns (pending) | tt | access | extracted slice |
 | read_separation | at least 100 mV | 298 to 316 mV | worst ff, 70 C | retention, slice | extracted slice |
 | retention | 0 errors | 0 at every corner | all five, 70 C | retention, slice | extracted slice |
 | sense_offset, 3 sigma | within 30 mV | -9.8 to +18.9 mV (mean 4.5 mV, sigma 4.8 mV, 30 samples) | tt | offset | extracted slices |
